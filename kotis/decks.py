@@ -1,0 +1,133 @@
+from pathlib import Path
+
+PERIOD = 62.5e-9  # 16 MHz bench clock
+EDGE = 1e-9       # source edge ahead of the kit buffers, which make the real edge
+FIRST_EDGE = 20e-9
+ROOT = Path(__file__).resolve().parents[1]
+LEVELS = ["spice/kotis_ladder.spice", "spice/kotis_comparator.spice", "spice/kotis.spice"]
+
+
+def bus(name, width, plain=False):
+    """Bits highest first; plain names (flag5) for the bench's own nets, which .control can read."""
+    return [f"{name}{bit}" if plain else f"{name}[{bit}]" for bit in reversed(range(width))]
+
+
+def one_hot(tap):
+    if not 0 <= tap <= 255:
+        raise ValueError(f"tap {tap} is outside the ladder")
+    return tap // 16, tap % 16
+
+
+def wrap(words):
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) > 100:
+            lines.append(line.rstrip())
+            line = "+ "
+        line += word + " "
+    lines.append(line.rstrip())
+    return "\n".join(lines)
+
+
+def pwl(points):
+    """A PWL source text from [(time, volts)], with EDGE-long steps between held levels."""
+    words, last = ["0", f"{points[0][1]:.4g}"], points[0][1]
+    for time, volts in points[1:]:
+        if volts != last:
+            words += [f"{time:.6e}", f"{last:.4g}", f"{time + EDGE:.6e}", f"{volts:.4g}"]
+            last = volts
+    return "PWL(" + " ".join(words) + ")"
+
+
+def driver(net, points, supply="vdrv"):
+    """A logic input of the IP, driven by a kit buffer from a PWL source."""
+    source = f"{net.replace('[', '').replace(']', '')}_source"
+    return [f"V{source} {source} 0 {pwl(points)}", f"Xdrive_{source} {net} {source} {supply} 0 sg13g2_buf_1"]
+
+
+def supplies(vref, vdd):
+    """The rails through their source impedance, and the drivers' own rail, so that current reads the IP alone."""
+    return [
+        f"Vvref_source vref_source 0 {vref}",
+        "XRvref vref_source vref 0 rppd w=20e-6 l=1e-6 b=0 m=1",
+        "Cvref vref 0 20p",
+        f"Vvdd_source vdd_source 0 {vdd}",
+        "XRvdd vdd_source vdd 0 rppd w=20e-6 l=1e-6 b=0 m=1",
+        "Cvdd vdd 0 20p",
+        f"Vvdrv vdrv 0 {vdd}",
+    ]
+
+
+def includes(header, netlist):
+    return [f".include {header}", f".include {netlist}"] + [f".include {ROOT / level}" for level in LEVELS]
+
+
+def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles):
+    """One slot on the analog path: the previous slot's last cycle with its strobe, then the slot's cycles.
+
+    previous and slot are (tap, fold). The tap and fold move at the slot's first rising edge and the strobe is high
+    for the high phase of its last cycle; decision is read just before the falling edge that samples it.
+    """
+    edges = [FIRST_EDGE + cycle * PERIOD for cycle in range(cycles + 1)]
+    start, strobe_edge = edges[1], edges[cycles]
+    sample = strobe_edge + PERIOD / 2 - 0.5e-9
+    high = vdd
+    lines = ["* KOTIS slot replay", *includes(header, netlist), f".temp {temperature}", *supplies(vref, vdd)]
+    (row_before, col_before), (row_after, col_after) = one_hot(previous[0]), one_hot(slot[0])
+    for name, before, after in (("row", row_before, row_after), ("col", col_before, col_after)):
+        for index in range(16):
+            points = [(0, high * (index == before)), (start, high * (index == after))]
+            lines += driver(f"{name}[{index}]", points)
+    lines += driver("fold", [(0, high * previous[1]), (start, high * slot[1])])
+    lines += driver("en", [(0, high)])
+    strobe = [(0, 0), (edges[0], high), (edges[0] + PERIOD / 2, 0), (strobe_edge, high), (strobe_edge + PERIOD / 2, 0)]
+    lines += driver("strobe", strobe)
+    lines += [wrap(["Xanalog", "vref", "vdd", "0", "en", "fold", *bus("row", 16), *bus("col", 16), "strobe", "decision",
+                    "kotis_analog"]),
+              "* the controller's decision flip-flop",
+              "Xsample sampled_q sampled_qn strobe_n decision vdd vdd 0 sg13g2_dfrbp_1",
+              "Xstrobe_n strobe_n strobe vdd 0 sg13g2_inv_1",
+              ".save v(decision)",
+              ".option klu",
+              f".tran 1n {sample + 1e-9:.6e}",
+              f".meas tran decision_v find v(decision) at={sample:.6e}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def whole_circuit(header, netlist, control, temperature, vdd, vref, trim, fold_trim, cal=0, scans=1):
+    """The monitor with its controller as kit cells: reset, then en at a falling clock edge, then scans.
+
+    Writes whole.txt with time, v(en), v(valid), i(Vvref_source), i(Vvdd_source) and the six flags.
+    Returns (deck, time of en's edge at the source, time the run stops).
+    """
+    high = vdd
+    enable = FIRST_EDGE + 4 * PERIOD + PERIOD / 2
+    stop = enable + (35 * scans + 4) * PERIOD
+    lines = ["* KOTIS whole circuit", *includes(header, netlist), f".include {control}", f".temp {temperature}",
+             *supplies(vref, vdd)]
+    clock_source = f"PULSE(0 {high} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
+    lines += [f"Vclk_source clk_source 0 {clock_source}", "Xdrive_clk clk clk_source vdrv 0 sg13g2_buf_2"]
+    lines += driver("rst_n", [(0, 0), (FIRST_EDGE + 2 * PERIOD + PERIOD / 2, high)])
+    lines += driver("en", [(0, 0), (enable, high)])
+    for bit in range(2):
+        lines += driver(f"cal{bit}", [(0, high * ((cal >> bit) & 1))])
+    for bit in range(7):
+        lines += driver(f"trim{bit}", [(0, high * ((trim >> bit) & 1))])
+    for bit in range(4):
+        lines += driver(f"fold_trim{bit}", [(0, high * ((fold_trim >> bit) & 1))])
+    flags = bus("flag", 6, plain=True)
+    lines += [wrap(["Xkotis", "vref", "vdd", "0", "clk", "rst_n", "en", *bus("cal", 2, plain=True),
+                    *bus("trim", 7, plain=True), *bus("fold_trim", 4, plain=True), *flags, "valid", "hot", "kotis"]),
+              "* loads: one kit input on each output",
+              *[f"Xload_{index} load_{index} {net} vdrv 0 sg13g2_inv_1" for index, net in enumerate(flags + ["valid", "hot"])],
+              f".save v(en) v(valid) i(Vvref_source) i(Vvdd_source) {' '.join(f'v({net})' for net in flags)}",
+              "* flags are judged 5 C or more from a threshold, about 16 mV, so a coarser tolerance serves",
+              ".option klu reltol=1e-3",
+              f".tran 2n {stop:.6e}",
+              ".control",
+              "run",
+              "wrdata whole.txt v(en) v(valid) i(Vvref_source) i(Vvdd_source) " + " ".join(f"v({net})" for net in flags),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", enable, stop

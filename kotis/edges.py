@@ -1,0 +1,34 @@
+import numpy as np
+
+
+def crossing(time, volts, level, rising=True, after=0.0):
+    """First time after `after` at which volts crosses level in the given direction, linearly interpolated."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.shape != volts.shape or len(time) < 2:
+        raise ValueError("time and voltage must be vectors of one length")
+    over = (volts - level) if rising else (level - volts)
+    hits = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0) & (time[1:] > after))
+    if not len(hits):
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after} s")
+    index = hits[0]
+    share = over[index] / (over[index] - over[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def mean(time, values, start, stop):
+    """Time average of values over [start, stop] (trapezoids)."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start} to {stop} s lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def level(time, volts, at, supply):
+    """Logic value of a node at a time: 1 above 70% of supply, 0 below 30%; anything between raises."""
+    value = float(np.interp(at, time, volts))
+    if value > 0.7 * supply:
+        return 1
+    if value < 0.3 * supply:
+        return 0
+    raise ValueError(f"{value:.3f} V at {at * 1e9:.1f} ns is no logic level on a {supply} V supply")

@@ -1,0 +1,251 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kotis.rtl import RtlError, parse_output, run_bench, tap_table
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "kotis_ctrl.sv"
+BASE_NAMES = {"90C": 90, "100C": 100, "110C": 110, "60C": 60, "70C": 70, "80C": 80}
+LOW_THRESHOLDS = (60, 70, 80)
+
+
+def base_addresses(text):
+    found = dict(re.findall(r"localparam logic \[7:0\] BASE_(\w+)\s*=\s*8'd(\d+);", text))
+    if len(found) != 8:
+        raise ValueError(f"expected eight base addresses, found {sorted(found)}")
+    return {name: int(value) for name, value in found.items()}
+
+
+def expected_tap(base, trim, fold_trim):
+    return min(255, max(0, base + trim - 64 + fold_trim))
+
+
+def with_bases(tmp_path, **bases):
+    text = RTL.read_text()
+    for name, value in bases.items():
+        text, count = re.subn(rf"(BASE_{name}\s*=\s*)8'd\d+", rf"\g<1>8'd{value}", text)
+        assert count == 1
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "kotis_ctrl.sv").write_text(text)
+    return tmp_path
+
+
+@pytest.fixture(scope="module")
+def output():
+    return run_bench(ROOT)
+
+
+@pytest.fixture(scope="module")
+def table(output):
+    return parse_output(output)
+
+
+# TAPS
+
+def test_mid_trim_gives_the_base_addresses(table):
+    bases = base_addresses(RTL.read_text())
+    for name, threshold in BASE_NAMES.items():
+        assert table.slot(threshold, 64, 0) == (bases[name], int(threshold in LOW_THRESHOLDS))
+    assert table.cal("high", 64, 0) == (bases["CAL_HIGH"], 0)
+    assert table.cal("low", 64, 0) == (bases["CAL_LOW"], 1)
+
+
+def test_every_entry_follows_the_trim_arithmetic(table):
+    bases = base_addresses(RTL.read_text())
+    for trim in range(128):
+        for fold_trim in range(-8, 8):
+            for name, threshold in BASE_NAMES.items():
+                low = threshold in LOW_THRESHOLDS
+                tap = expected_tap(bases[name], trim, fold_trim if low else 0)
+                assert table.slot(threshold, trim, fold_trim) == (tap, int(low))
+            assert table.cal("high", trim, fold_trim) == (expected_tap(bases["CAL_HIGH"], trim, 0), 0)
+            assert table.cal("low", trim, fold_trim) == (expected_tap(bases["CAL_LOW"], trim, fold_trim), 1)
+
+
+def test_fold_trim_moves_only_the_low_taps(table):
+    for threshold in (90, 100, 110):
+        assert table.slot(threshold, 70, -8) == table.slot(threshold, 70, 7)
+    assert table.cal("high", 70, -8) == table.cal("high", 70, 7)
+    for threshold in LOW_THRESHOLDS:
+        assert table.slot(threshold, 70, 7)[0] - table.slot(threshold, 70, -8)[0] == 15
+    assert table.cal("low", 70, 7)[0] - table.cal("low", 70, -8)[0] == 15
+
+
+def test_trim_and_fold_trim_are_not_swapped(table):
+    assert table.slot(100, 70, 3)[0] - table.slot(100, 67, 3)[0] == 3
+    assert table.slot(100, 5, 3)[0] - table.slot(100, 3, 5)[0] == 2
+    assert table.slot(60, 66, 3)[0] - table.slot(60, 66, -3)[0] == 6
+    assert table.cal("high", 66, 0)[1] == 0 and table.cal("low", 66, 0)[1] == 1
+
+
+def test_taps_saturate_at_both_ends(tmp_path):
+    edited = tap_table(with_bases(tmp_path, CAL_LOW=3, CAL_HIGH=250, **{"90C": 200, "60C": 250, "80C": 2}))
+    assert edited.cal("low", 0, -8) == (0, 1)
+    assert edited.cal("low", 67, -8) == (0, 1)
+    assert edited.cal("low", 67, 7) == (13, 1)
+    assert edited.cal("high", 127, 7) == (255, 0)
+    assert edited.cal("high", 68, 0) == (254, 0)
+    assert edited.slot(60, 127, 7) == (255, 1)
+    assert edited.slot(60, 64, 5) == (255, 1)
+    assert edited.slot(60, 64, 4) == (254, 1)
+    assert edited.slot(80, 0, 0) == (0, 1)
+    assert edited.slot(90, 127, 7) == (255, 0)
+    assert edited.slot(90, 118, 0) == (254, 0)
+
+
+def test_unknown_threshold_or_code_raises(table):
+    with pytest.raises(KeyError):
+        table.slot(95, 64, 0)
+    with pytest.raises(KeyError):
+        table.slot(60, 128, 0)
+    with pytest.raises(KeyError):
+        table.cal("middle", 64, 0)
+
+
+# TIMING
+
+def test_slot_timing(table):
+    timing = table.timing
+    assert timing.thresholds == (90, 100, 110, 60, 70, 80)
+    assert timing.slot_cycles == (5, 4, 4, 5, 4, 4)
+    assert timing.strobe_cycles == (13, 17, 21, 26, 30, 34)
+    assert timing.power_cycle == 1
+    assert timing.valid_cycle == 35
+    assert timing.scan_cycles == 27
+
+
+# BROKEN OUTPUT
+
+def test_missing_slot_line_raises(output):
+    lines = output.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("S 0 40 "))
+    with pytest.raises(RtlError, match="no line"):
+        parse_output("\n".join(lines[:index] + lines[index + 1 :]))
+
+
+def test_missing_end_raises(output):
+    with pytest.raises(RtlError, match="END"):
+        parse_output(output.replace("END", ""))
+
+
+def test_missing_trace_line_raises(output):
+    lines = output.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("U 20 "))
+    with pytest.raises(RtlError, match="trace"):
+        parse_output("\n".join(lines[:index] + lines[index + 1 :]))
+
+
+def test_two_hot_select_raises(output):
+    lines = output.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("S 1 12 "))
+    words = lines[index].split()
+    words[5] = "1" + words[5][1:] if words[5][0] == "0" else "01" + words[5][2:]
+    lines[index] = " ".join(words)
+    with pytest.raises(RtlError, match="one-hot"):
+        parse_output("\n".join(lines))
+
+
+def test_unknown_bit_raises(output):
+    lines = output.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("S 2 99 "))
+    words = lines[index].split()
+    words[6] = words[6].replace("1", "x")
+    lines[index] = " ".join(words)
+    with pytest.raises(RtlError):
+        parse_output("\n".join(lines))
+
+
+def test_garbled_line_raises(output):
+    with pytest.raises(RtlError, match="unreadable"):
+        parse_output(output.replace("S 0 7 3 2 ", "S 0 7 three 2 ", 1))
+
+
+def test_failed_compile_raises(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "kotis_ctrl.sv").write_text(RTL.read_text().replace("endmodule", "", 1))
+    with pytest.raises(RtlError, match="iverilog"):
+        tap_table(tmp_path)
+
+
+def test_missing_rtl_raises(tmp_path):
+    with pytest.raises(RtlError, match="not found"):
+        tap_table(tmp_path)
+
+
+# GATE-LEVEL SPICE
+
+def write_spice(tmp_path, verilog):
+    netlist = tmp_path / "netlist.v"
+    netlist.write_text(verilog)
+    return subprocess.run(
+        [sys.executable, str(ROOT / "syn" / "write_spice.py"), str(netlist)],
+        capture_output=True, text=True, env=dict(os.environ),
+    )
+
+
+GATES = """
+module demo(clk, d, q);
+  input clk;
+  wire clk;
+  input [1:0] d;
+  wire [1:0] d;
+  output [1:0] q;
+  wire [1:0] q;
+  wire n1;
+  sg13g2_inv_1 u1 (
+    .A(d[0]),
+    .Y(n1)
+  );
+  sg13g2_dfrbpq_1 u2 (
+    .CLK(clk),
+    .D(n1),
+    .Q(q[0]),
+    .RESET_B(d[1])
+  );
+  sg13g2_dfrbp_1 u3 (
+    .CLK(clk),
+    .D(q[0]),
+    .Q(q[1]),
+    .Q_N(),
+    .RESET_B(d[1])
+  );
+endmodule
+"""
+
+
+def test_spice_follows_the_kit_pin_order(tmp_path):
+    run = write_spice(tmp_path, GATES)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[0] == ".subckt demo vdd vss clk d[1] d[0] q[1] q[0]"
+    assert "Xu1 n1 d[0] vdd vss sg13g2_inv_1" in lines
+    assert "Xu2 q[0] clk n1 d[1] vdd vss sg13g2_dfrbpq_1" in lines
+    assert "Xu3 q[1] unused_u3_Q_N clk q[0] d[1] vdd vss sg13g2_dfrbp_1" in lines
+    assert lines[-1] == ".ends demo"
+
+
+def test_assign_merges_a_net_into_the_port(tmp_path):
+    text = GATES.replace(".Q(q[0])", ".Q(n2)").replace("wire n1;", "wire n1;\n  wire n2;\n  assign q[0] = n2;")
+    run = write_spice(tmp_path, text)
+    assert run.returncode == 0, run.stderr
+    assert "Xu2 q[0] clk n1 d[1] vdd vss sg13g2_dfrbpq_1" in run.stdout.splitlines()
+
+
+@pytest.mark.parametrize("change, message", [
+    (("sg13g2_inv_1", "sg13g2_inv_7"), "not in the kit"),
+    (("    .A(d[0]),\n", ""), "unconnected"),
+    (("wire n1;", "wire n1;\n  assign q = 2'b01;"), "constant"),
+    (("wire n1;", "wire n1;\n  assign q[1] = d[0];"), "ports"),
+    (("wire n1;", "wire n1;\n  always @(posedge clk) n1 <= d;"), "unparsed"),
+    (("endmodule", ""), "endmodule"),
+])
+def test_spice_writer_fails_loudly(tmp_path, change, message):
+    run = write_spice(tmp_path, GATES.replace(*change))
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert run.stdout == ""

@@ -1,0 +1,44 @@
+import pytest
+
+from kotis.search import bisect_crossing, first_true
+
+
+def recording(threshold):
+    seen = []
+
+    def decide(code):
+        seen.append(code)
+        return code >= threshold
+    return decide, seen
+
+
+@pytest.mark.parametrize("threshold", [1, 37, 64, 65, 126])
+def test_first_true_finds_the_first_hot_code(threshold):
+    decide, seen = recording(threshold)
+    assert first_true(0, 127, decide) == (threshold, False)
+    assert len(seen) <= 8 and len(set(seen)) == len(seen)
+
+
+def test_first_true_saturates_at_both_ends():
+    assert first_true(0, 127, lambda code: False) == (127, True)
+    assert first_true(0, 127, lambda code: True) == (0, True)
+    assert first_true(-8, 7, lambda code: code >= -3) == (-3, False)
+
+
+def test_crossing_found_within_resolution():
+    assert bisect_crossing(lambda t: t > 81.37, 79.0, 83.0, 0.05) == pytest.approx(81.37, abs=0.05)
+
+
+def test_crossing_outside_the_bracket_widens_it_either_side():
+    assert bisect_crossing(lambda t: t > 90.4, 79.0, 83.0, 0.05) == pytest.approx(90.4, abs=0.05)
+    assert bisect_crossing(lambda t: t > 70.2, 79.0, 83.0, 0.05) == pytest.approx(70.2, abs=0.05)
+
+
+def test_a_decision_that_never_turns_fails():
+    with pytest.raises(ValueError):
+        bisect_crossing(lambda t: False, 79.0, 83.0, 0.05)
+
+
+def test_reversed_bracket_fails():
+    with pytest.raises(ValueError):
+        bisect_crossing(lambda t: t > 80, 83.0, 79.0, 0.05)
