@@ -3,7 +3,9 @@ PYTHON ?= python3
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/kotis_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(XSCHEM_CELLS)))
 
-.PHONY: all netlists ladder ctrl test check sim clean
+.DELETE_ON_ERROR:
+.PHONY: all netlists ladder ctrl test check monitor clean
+TEMP ?= 85
 
 all: netlists ladder ctrl
 
@@ -34,6 +36,10 @@ check: test
 	signoff run signoff/kotis.toml
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
+
+# one whole-circuit scan at tt and a chosen die temperature: flags, scan time, current
+monitor: all
+	signoff sim signoff/kotis.toml scan --corner tt --at temp=$(TEMP)
 
 clean:
 	rm -rf build

@@ -77,7 +77,9 @@ Vcol15 col_in15 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 800n 0 800.1n {vdd} 1000n {vdd
 Xcol15 col[15] col_in15 vdd 0 sg13g2_buf_1
 
 * LADDER
-Xladder vref vdd 0 en row[15] row[14] row[13] row[12] row[11] row[10] row[9] row[8] row[7] row[6] row[5] row[4] row[3] row[2] row[1] row[0] col[15] col[14] col[13] col[12] col[11] col[10] col[9] col[8] col[7] col[6] col[5] col[4] col[3] col[2] col[1] col[0] vtap kotis_ladder
+Xladder vref vdd 0 en row[15] row[14] row[13] row[12] row[11] row[10] row[9] row[8] row[7] row[6]
++ row[5] row[4] row[3] row[2] row[1] row[0] col[15] col[14] col[13] col[12] col[11] col[10] col[9]
++ col[8] col[7] col[6] col[5] col[4] col[3] col[2] col[1] col[0] vtap kotis_ladder
 XCpreamp vtap 0 cparasitic C=20f
 
 .control
@@ -117,10 +119,14 @@ let last_mid = vecmax(outside_mid * time)
 let last_low = vecmax(outside_low * time)
 let settle_mid = vecmin((time gt last_mid) * time + (time le last_mid) * 1) - 300n
 let settle_low = vecmin((time gt last_low) * time + (time le last_low) * 1) - 1000n
-let settle_ns = max(settle_mid, settle_low) * 1e9
+let settle_mid_ns = settle_mid * 1e9
+let settle_low_ns = settle_low * 1e9
+let settle_ns = max(settle_mid_ns, settle_low_ns)
 
 echo "pitch_mv = $&pitch_mv"
 echo "pitch_error_pct = $&pitch_error_pct"
+echo "settle_mid_ns = $&settle_mid_ns"
+echo "settle_low_ns = $&settle_low_ns"
 echo "settle_ns = $&settle_ns"
 .endc
 .end

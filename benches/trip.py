@@ -8,12 +8,17 @@ from kotis import rtl, trim  # noqa: E402
 from kotis.search import bisect_crossing  # noqa: E402
 from kotis.waves import SimulationError  # noqa: E402
 
-RESOLUTION_C = 0.05
+RESOLUTION_C = 0.1
+AIM_C = 0.1  # half-width of the first bracket around the static estimate
 LOW_THRESHOLDS = (60, 70, 80)
 
 
-def trip_points(replayer, table, vdd, trim_code, fold_trim, thresholds, near=None):
-    """Trip temperature of each slot at these codes, each decision replaying the slot after its predecessor."""
+def trip_points(replayer, table, vdd, trim_code, fold_trim, thresholds):
+    """Trip temperature of each slot at these codes, each decision replaying the slot after its predecessor.
+
+    A static temperature sweep of the path aims the first bracket; the replays alone decide, and the bracket
+    widens until they agree with it.
+    """
     order = table.timing.thresholds
     found = {}
     for index, threshold in enumerate(order):
@@ -27,8 +32,8 @@ def trip_points(replayer, table, vdd, trim_code, fold_trim, thresholds, near=Non
         def hot(celsius):
             return replayer.decide(celsius, vdd, previous, slot, cycles)
 
-        # one LSB moves a trip point by about 0.6 C
-        below, above = (near[threshold] - 1.5, near[threshold] + 1.5) if near else (threshold - 3.0, threshold + 3.0)
+        aim = replayer.crossing(vdd, *slot, threshold - 12, threshold + 12)
+        below, above = (aim - AIM_C, aim + AIM_C) if aim is not None else (threshold - 3.0, threshold + 3.0)
         found[threshold] = bisect_crossing(hot, below, above, RESOLUTION_C)
     return found
 
@@ -46,8 +51,8 @@ def main():
     # the neighbouring code inside each field
     next_code = code + 1 if code < 127 else code - 1
     next_fold = fold_code + 1 if fold_code < 7 else fold_code - 1
-    more_trim = trip_points(replayer, table, settings["vdd"], next_code, fold_code, thresholds, near=trips)
-    more_fold = trip_points(replayer, table, settings["vdd"], code, next_fold, LOW_THRESHOLDS, near=trips)
+    more_trim = trip_points(replayer, table, settings["vdd"], next_code, fold_code, thresholds)
+    more_fold = trip_points(replayer, table, settings["vdd"], code, next_fold, LOW_THRESHOLDS)
 
     error = max(abs(trips[threshold] - threshold) for threshold in thresholds)
     steps = [abs(more_trim[threshold] - trips[threshold]) for threshold in thresholds]

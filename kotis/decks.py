@@ -46,16 +46,12 @@ def driver(net, points, supply="vdrv"):
 
 
 def supplies(vref, vdd):
-    """The rails through their source impedance, and the drivers' own rail, so that current reads the IP alone."""
-    return [
-        f"Vvref_source vref_source 0 {vref}",
-        "XRvref vref_source vref 0 rppd w=20e-6 l=1e-6 b=0 m=1",
-        "Cvref vref 0 20p",
-        f"Vvdd_source vdd_source 0 {vdd}",
-        "XRvdd vdd_source vdd 0 rppd w=20e-6 l=1e-6 b=0 m=1",
-        "Cvdd vdd 0 20p",
-        f"Vvdrv vdrv 0 {vdd}",
-    ]
+    """The rails, and the drivers' own rail, so that the rails' currents read the IP alone.
+
+    The rails come straight from their sources: behind a few ohms the whole logic current lands on one solved node,
+    and ngspice stops on clock edges with a time step too small. Signals and clocks still come through kit buffers.
+    """
+    return [f"Vvref_source vref 0 {vref}", f"Vvdd_source vdd 0 {vdd}", f"Vvdrv vdrv 0 {vdd}"]
 
 
 def includes(header, netlist):
@@ -88,7 +84,8 @@ def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles)
               "Xsample sampled_q sampled_qn strobe_n decision vdd vdd 0 sg13g2_dfrbp_1",
               "Xstrobe_n strobe_n strobe vdd 0 sg13g2_inv_1",
               ".save v(decision)",
-              ".option klu",
+              "* KLU with the default trtol stops on strobe edges with a time step too small",
+              ".option klu trtol=1",
               f".tran 1n {sample + 1e-9:.6e}",
               f".meas tran decision_v find v(decision) at={sample:.6e}",
               ".end"]
@@ -123,7 +120,7 @@ def whole_circuit(header, netlist, control, temperature, vdd, vref, trim, fold_t
               *[f"Xload_{index} load_{index} {net} vdrv 0 sg13g2_inv_1" for index, net in enumerate(flags + ["valid", "hot"])],
               f".save v(en) v(valid) i(Vvref_source) i(Vvdd_source) {' '.join(f'v({net})' for net in flags)}",
               "* flags are judged 5 C or more from a threshold, about 16 mV, so a coarser tolerance serves",
-              ".option klu reltol=1e-3",
+              ".option klu trtol=1 reltol=1e-3",
               f".tran 2n {stop:.6e}",
               ".control",
               "run",
@@ -131,3 +128,29 @@ def whole_circuit(header, netlist, control, temperature, vdd, vref, trim, fold_t
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", enable, stop
+
+
+def static_path(header, netlist, vdd, vref, tap, fold, temperature, sweep=None):
+    """The analog path held on one tap and fold with the strobe low.
+
+    With sweep = (low, high, step) it sweeps temperature and writes static.txt with v(vtap) and v(vsense);
+    otherwise it prints vtap_v and vsense_v at temperature.
+    """
+    lines = ["* KOTIS analog path, static", *includes(header, netlist), f".temp {temperature}", *supplies(vref, vdd)]
+    row, col = one_hot(tap)
+    for name, selected in (("row", row), ("col", col)):
+        for index in range(16):
+            lines += driver(f"{name}[{index}]", [(0, vdd * (index == selected))])
+    lines += driver("fold", [(0, vdd * fold)])
+    lines += driver("en", [(0, vdd)])
+    lines += driver("strobe", [(0, 0)])
+    lines += [wrap(["Xanalog", "vref", "vdd", "0", "en", "fold", *bus("row", 16), *bus("col", 16), "strobe", "decision",
+                    "kotis_analog"]),
+              ".control"]
+    if sweep:
+        lines += [f"dc temp {sweep[0]} {sweep[1]} {sweep[2]}", "wrdata static.txt v(xanalog.vtap) v(xanalog.vsense)"]
+    else:
+        lines += ["op", "let vtap_v = v(xanalog.vtap)", "let vsense_v = v(xanalog.vsense)", 'echo "vtap_v = $&vtap_v"',
+                  'echo "vsense_v = $&vsense_v"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -19,6 +19,55 @@ def first_true(low, high, decide):
     return top, top == low
 
 
+def first_true_near(low, high, guess, decide):
+    """As first_true, started from a guess: a false at guess - 1 and a true at guess end it in two decisions.
+
+    Otherwise it walks away from the guess in doubling strides until the answer is bracketed, then bisects.
+    """
+    if low > high:
+        raise ValueError("empty range")
+    seen = {}
+
+    def ask(code):
+        if code not in seen:
+            seen[code] = decide(code)
+        return seen[code]
+
+    guess = min(max(guess, low), high)
+    stride = 1
+    if ask(guess):
+        top = guess
+        while True:
+            bottom = top - stride
+            if bottom < low:
+                if top == low or ask(low):
+                    return low, True
+                bottom = low
+                break
+            if not ask(bottom):
+                break
+            top, stride = bottom, stride * 2
+    else:
+        bottom = guess
+        while True:
+            top = bottom + stride
+            if top > high:
+                if bottom == high or not ask(high):
+                    return high, True
+                top = high
+                break
+            if ask(top):
+                break
+            bottom, stride = top, stride * 2
+    while top - bottom > 1:
+        middle = (top + bottom) // 2
+        if ask(middle):
+            top = middle
+        else:
+            bottom = middle
+    return top, False
+
+
 def bisect_crossing(decide, below, above, resolution, grow=2.0, limits=(-60.0, 180.0), tries=6):
     """The temperature where decide turns from false (below it) to true (above it), within resolution.
 

@@ -2,10 +2,14 @@ import os
 from pathlib import Path
 
 from . import decks, ngspice
-from .search import first_true
-from .waves import SimulationError, figure
+import math
+
+from . import edges
+from .search import first_true_near
+from .waves import SimulationError, figure, read_wrdata
 
 CALIBRATION_C = 95.0
+PITCH_V = 0.002  # ladder pitch, used only to aim the first replay
 
 
 class Replayer:
@@ -33,26 +37,53 @@ class Replayer:
             return 0
         raise SimulationError(f"{name}: the decision is {volts:.3f} V, no logic level")
 
+    def static(self, temperature, vdd, tap, fold):
+        """(vtap, vsense) with the path held on one tap, from an operating point."""
+        deck = decks.static_path(self.header, self.netlist, vdd, self.vref, tap, fold, temperature)
+        figures, _, cpu = ngspice.run(deck, self.folder, f"static_{self.timer.runs:04d}")
+        self.timer.add(cpu)
+        return figure(figures, "vtap_v"), figure(figures, "vsense_v")
+
+    def crossing(self, vdd, tap, fold, low, high, step=0.25):
+        """Temperature at which the static path's tap rises above the sensor, or None outside [low, high]."""
+        deck = decks.static_path(self.header, self.netlist, vdd, self.vref, tap, fold, 27, (low, high, step))
+        name = f"sweep_{self.timer.runs:04d}"
+        _, _, cpu = ngspice.run(deck, self.folder, name)
+        self.timer.add(cpu)
+        wave = read_wrdata(self.folder / "static.txt", ["vtap", "vsense"])
+        try:
+            return edges.crossing(wave["x"], wave["vtap"] - wave["vsense"], 0.0)
+        except ValueError:
+            return None
+
+
+def first_hot_code(replayer, table, vdd, mode, codes, tap_of):
+    """The first code whose calibration slot reads hot, searched from an operating-point estimate."""
+    cycles = table.timing.slot_cycles[1]
+    start = codes[len(codes) // 2]
+    tap, fold = tap_of(start)
+    vtap, vsense = replayer.static(CALIBRATION_C, vdd, tap, fold)
+    wanted = tap + math.floor((vsense - vtap) / PITCH_V) + 1
+    guess = next((code for code in codes if tap_of(code)[0] >= wanted), codes[-1])
+
+    def hot(code):
+        slot = tap_of(code)
+        return replayer.decide(CALIBRATION_C, vdd, slot, slot, cycles)
+
+    return first_true_near(codes[0], codes[-1], guess, hot)
+
 
 def search(replayer, table, vdd):
     """Trim codes as a tester finds them at 95 C through the calibration mode.
 
     trim: the first code at which the high calibration tap (fold released) reads hot; then fold_trim likewise against
-    the low calibration tap (fold asserted). Each decision replays a calibration slot from a settled previous one.
+    the low calibration tap (fold asserted). Each decision replays a calibration slot from a settled previous one;
+    an operating point aims the first replay, and the replays alone decide.
     """
-    cycles = table.timing.slot_cycles[1]
-
-    def hot_high(code):
-        tap = table.cal("high", code, 0)
-        return replayer.decide(CALIBRATION_C, vdd, tap, tap, cycles)
-
-    trim, trim_saturated = first_true(0, 127, hot_high)
-
-    def hot_low(code):
-        tap = table.cal("low", trim, code)
-        return replayer.decide(CALIBRATION_C, vdd, tap, tap, cycles)
-
-    fold_trim, fold_saturated = first_true(-8, 7, hot_low)
+    trim, trim_saturated = first_hot_code(replayer, table, vdd, "high", list(range(128)),
+                                          lambda code: table.cal("high", code, 0))
+    fold_trim, fold_saturated = first_hot_code(replayer, table, vdd, "low", list(range(-8, 8)),
+                                               lambda code: table.cal("low", trim, code))
     return trim, fold_trim, trim_saturated or fold_saturated
 
 

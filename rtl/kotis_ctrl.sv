@@ -20,14 +20,15 @@ module kotis_ctrl (
 
     // TAP BASE ADDRESSES
     // Ladder tap at trim 64 and fold_trim 0; tap 0 is 0.420 V, one step is 2.0 mV.
+    // Values from tools/base_addresses.py on the sensor bench at tt.
     localparam logic [7:0] BASE_CAL_HIGH = 8'd100;  // 95 C, fold released
-    localparam logic [7:0] BASE_CAL_LOW  = 8'd60;   // 95 C, fold asserted
-    localparam logic [7:0] BASE_90C      = 8'd108;
+    localparam logic [7:0] BASE_CAL_LOW  = 8'd51;   // 95 C, fold asserted
+    localparam logic [7:0] BASE_90C      = 8'd107;
     localparam logic [7:0] BASE_100C     = 8'd92;
     localparam logic [7:0] BASE_110C     = 8'd76;
-    localparam logic [7:0] BASE_60C      = 8'd116;
-    localparam logic [7:0] BASE_70C      = 8'd100;
-    localparam logic [7:0] BASE_80C      = 8'd84;
+    localparam logic [7:0] BASE_60C      = 8'd109;
+    localparam logic [7:0] BASE_70C      = 8'd92;
+    localparam logic [7:0] BASE_80C      = 8'd76;
 
     // SCAN SEQUENCE
     // Slots 0 to 2 run the high segment (fold released), slots 3 to 5 the low one.

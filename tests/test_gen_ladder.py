@@ -126,8 +126,11 @@ def run_control(tmp_path, vtap_node="vtap", **waveform):
 def test_settling_of_the_slower_jump_in_both_orders(tmp_path):
     mid_slower = run_control(tmp_path, tau_mid="20n", tau_low="15n")
     low_slower = run_control(tmp_path, tau_mid="12n", tau_low="20n")
-    assert mid_slower["settle_ns"] == pytest.approx(20 * 6.997, abs=2.5)  # ln(328 mV / 0.3 mV)
-    assert low_slower["settle_ns"] == pytest.approx(20 * 7.438, abs=2.5)  # ln(510 mV / 0.3 mV)
+    assert mid_slower["settle_mid_ns"] == pytest.approx(20 * 6.997, abs=2.5)  # ln(328 mV / 0.3 mV)
+    assert mid_slower["settle_low_ns"] == pytest.approx(15 * 7.438, abs=2.5)  # ln(510 mV / 0.3 mV)
+    assert mid_slower["settle_ns"] == mid_slower["settle_mid_ns"]
+    assert low_slower["settle_ns"] == pytest.approx(20 * 7.438, abs=2.5)
+    assert low_slower["settle_ns"] == low_slower["settle_low_ns"]
 
 
 def test_pitch_and_its_worst_step_in_both_orders(tmp_path):

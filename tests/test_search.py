@@ -1,6 +1,6 @@
 import pytest
 
-from kotis.search import bisect_crossing, first_true
+from kotis.search import bisect_crossing, first_true, first_true_near
 
 
 def recording(threshold):
@@ -42,3 +42,24 @@ def test_a_decision_that_never_turns_fails():
 def test_reversed_bracket_fails():
     with pytest.raises(ValueError):
         bisect_crossing(lambda t: t > 80, 83.0, 79.0, 0.05)
+
+
+@pytest.mark.parametrize("threshold", [-8, -3, 0, 1, 37, 64, 70, 126, 127])
+@pytest.mark.parametrize("guess", [0, 40, 64, 66, 127])
+def test_first_true_near_agrees_with_the_bisection(threshold, guess):
+    decide, seen = recording(threshold)
+    low = -8 if threshold < 0 else 0
+    expected = first_true(low, 127, lambda code: code >= threshold)
+    assert first_true_near(low, 127, guess, decide) == expected
+    assert len(set(seen)) == len(seen)
+
+
+def test_a_good_guess_takes_two_decisions():
+    decide, seen = recording(65)
+    assert first_true_near(0, 127, 65, decide) == (65, False)
+    assert sorted(seen) == [64, 65]
+
+
+def test_first_true_near_saturates_at_both_ends():
+    assert first_true_near(0, 127, 64, lambda code: False) == (127, True)
+    assert first_true_near(0, 127, 64, lambda code: True) == (0, True)
