@@ -28,3 +28,108 @@ Headroom at the cold end against the window floor
    window floor once fold_trim is set to its lowest code. M1 is 0.5/16.5 um. This gives 2.35 mV/C at
    ss, wcs and 0.464 V at ff, bcs (scratch sweeps of xschem/kotis_sensor.sch at each crossing of
    process and resistor corner).
+
+Comparator
+----------
+
+Decision memory in the first latch
+   The first latch behind the StrongARM was a NAND pair driven straight from the StrongARM's outputs.
+   Its load differed with the state that it held, so the offset moved by 1.9 mV with the previous
+   decision (a scratch comparator deck at tt). The StrongARM's outputs now drive two
+   inverters of equal load, and a NOR latch holds the result.
+
+Long offset runs
+   A single slow differential ramp with a strobe every cycle took several CPU minutes a sample. The
+   offset bench now runs a coarse ramp to find the flip and a fine ramp around it (3.4 CPU seconds
+   a sample at tt).
+
+Preamp gain at the top of the window
+   The resistively loaded pair keeps a gain near 8 (7.9 at tt, mid window) but loses it where the
+   common mode nears the top of the comparison window on a low supply (0.05 at ff, 110 C, 1.08 V with
+   the inputs at 0.93 V), because the tail runs out of voltage. This is a limit of the topology.
+   Every tap that the trimmed thresholds use lies between 0.46 and 0.71 V, where the gain holds, so
+   the first cut keeps it. A design that must decide near 0.93 V needs a PMOS input pair or a level
+   shift.
+
+Ladder
+------
+
+Slow settling with wide switches
+   With two parallel transmission gates of W = 1 um per tap the column bus carried so much junction
+   capacitance that a tap did not settle within the 187 ns that a slot allows (scratch ladder deck, tt). One gate of
+   W = 0.3 um per tap settles in 126 ns at tt, 151 ns at ss and 111 ns at ff (ladder bench).
+
+Tempco of the string ends
+   A top and bottom resistor of a different geometry from the units gave the ends another
+   temperature coefficient, which moved the taps with temperature. Both are now built from the
+   same rppd unit, so the string divides alike at every temperature (ladder bench, tt: pitch
+   1.9997 mV).
+
+Controller
+----------
+
+No failures were met in the controller. The synthesised netlist, run in transistors on its own, matched
+the RTL slot for slot. Run alone at a maximum time step of 0.1 to 0.2 ns it took 600 to 1200 CPU
+seconds, which set the time step of the whole-circuit run.
+
+Simulation
+----------
+
+Time step too small at strobe edges
+   The slot replays stopped with a time step too small at the strobe and clock edges when KLU ran
+   with its default truncation tolerance. They run with ``trtol=1``. A replay takes about 17 CPU
+   seconds at tt, of which the ladder takes most (14 s with the ladder alone, 3.5 s without it).
+
+Resistive supplies in the whole circuit
+   With vdd and vref behind a few ohms, and again behind 1 to 2 ohms with 50 to 200 pF of decoupling,
+   the whole-circuit run stopped with a time step too small on node vref or vdd at a clock edge
+   (1.27 us into the run at tt). Tighter iteration limits, gmin, abstol, a shunt resistance and the
+   trapezoidal method did not change that. A shunt of 1 Gohm on every node flipped a decision and
+   was rejected. The rails now come straight from their sources, while every logic input and the
+   clock still come through kit buffers with real edges.
+
+Whole-circuit run over 5 CPU minutes
+   One whole-circuit run (a scan at tt, 95 C, the controller as 253 kit cells with 2372 transistors) took
+   588 CPU seconds with the rails ideal, KLU, ``trtol=1``, ``reltol=1e-3`` and a 2 ns step ceiling. We
+   tried the trapezoidal method, the default ``trtol``, and looser ``vntol`` and ``abstol``. Each was
+   still running after 10 CPU minutes and was stopped. A step ceiling of 4 ns or 10 ns stopped with a
+   time step too small at the clock driver. Starting the scan one and a half cycles after the first
+   clock edge instead of four and a half, and ending the run one cycle after ``valid`` instead of four,
+   brought it to 524 CPU seconds (scratch runs of the scan bench's deck, tt, 95 C, trim 65). This is
+   still over 5 minutes. The run keeps every row, and its cost is printed by the scan bench as
+   ``whole_circuit_cpu_s``.
+
+Bracketed names in ngspice control blocks
+   In a ``.control`` block ngspice reads ``flag[5]`` as an index into a vector, so the benches give
+   their own nets plain names (``flag5``) and keep brackets only inside the IP.
+
+Power sequencing
+----------------
+
+The power-up bench (``benches/powerup.sp``) holds the analog path with vref at 1.0 V and every logic input
+low. One copy has vdd held at 0 V, the other leaves vdd floating on 1 Mohm, as an off rail that is not
+clamped. Every PMOS on the vref side has its well on vref, so no switch junction can forward-bias from a
+tap when vdd is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref current, vdd at 0 V
+     - Current into vdd
+     - Floating vdd
+   * - tt (27 C)
+     - 13.1 nA
+     - 6.4 nA
+     - 5.9 mV
+   * - ss_cold (-20 C)
+     - 2.2 nA
+     - 1.2 nA
+     - 1.1 mV
+   * - ff_hot (110 C)
+     - 199.6 nA
+     - 34.0 nA
+     - 9.3 mV
+
+Figures are from ``signoff sim signoff/kotis.toml powerup`` at each corner, on the schematic. The currents
+are leakage. A floating vdd rises by less than 10 mV, so the logic rail is not back-powered.

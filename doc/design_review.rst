@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had taken no part in it and worked only from
-the specification and the plan. They worked concrete cases through it by reading and arithmetic. Every
-finding below was fixed in the plan before the circuits were drawn. A later review of the plan added the
-case at the end of the first table.
+The plan was reviewed in one round before any circuit work: the specification, the plan and the locked limits
+were read in three passes, each hunting one kind of failure (ordinary operation, limits and mode changes, the
+budgets) by reading and arithmetic only. Every finding below was fixed in the plan before the circuits were
+drawn. A second review of the plan, also by reading, added the case at the end of the table; it was then run on
+the sensor bench.
 
 Findings
 --------
@@ -75,7 +76,8 @@ Findings
      - Switch wells on vdd forward-bias from the upper taps when vref comes up first.
      - moderate
      - Every PMOS on the vref side has its well on vref; ``kotis_tgate`` has a well pin.
-     - Power-sequencing runs recorded in the design notes
+     - The power-up bench, vref at 1.0 V with vdd at 0 V and floating, at every corner, recorded in the
+       design notes
    * - DR10
      - An offset budget of 2.55 mV against 3 mV on a 30-sample sigma fails about one seed set in
        twelve.

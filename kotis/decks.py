@@ -99,13 +99,13 @@ def whole_circuit(header, netlist, control, temperature, vdd, vref, trim, fold_t
     Returns (deck, time of en's edge at the source, time the run stops).
     """
     high = vdd
-    enable = FIRST_EDGE + 4 * PERIOD + PERIOD / 2
-    stop = enable + (35 * scans + 4) * PERIOD
+    enable = FIRST_EDGE + PERIOD + PERIOD / 2
+    stop = enable + (35 * scans + 1) * PERIOD
     lines = ["* KOTIS whole circuit", *includes(header, netlist), f".include {control}", f".temp {temperature}",
              *supplies(vref, vdd)]
     clock_source = f"PULSE(0 {high} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
     lines += [f"Vclk_source clk_source 0 {clock_source}", "Xdrive_clk clk clk_source vdrv 0 sg13g2_buf_2"]
-    lines += driver("rst_n", [(0, 0), (FIRST_EDGE + 2 * PERIOD + PERIOD / 2, high)])
+    lines += driver("rst_n", [(0, 0), (FIRST_EDGE + PERIOD / 2, high)])
     lines += driver("en", [(0, 0), (enable, high)])
     for bit in range(2):
         lines += driver(f"cal{bit}", [(0, high * ((cal >> bit) & 1))])
@@ -130,12 +130,8 @@ def whole_circuit(header, netlist, control, temperature, vdd, vref, trim, fold_t
     return "\n".join(lines) + "\n", enable, stop
 
 
-def static_path(header, netlist, vdd, vref, tap, fold, temperature, sweep=None):
-    """The analog path held on one tap and fold with the strobe low.
-
-    With sweep = (low, high, step) it sweeps temperature and writes static.txt with v(vtap) and v(vsense);
-    otherwise it prints vtap_v and vsense_v at temperature.
-    """
+def static_path(header, netlist, vdd, vref, tap, fold, temperature):
+    """The analog path held on one tap and fold with the strobe low; prints vtap_v and vsense_v at temperature."""
     lines = ["* KOTIS analog path, static", *includes(header, netlist), f".temp {temperature}", *supplies(vref, vdd)]
     row, col = one_hot(tap)
     for name, selected in (("row", row), ("col", col)):
@@ -146,11 +142,12 @@ def static_path(header, netlist, vdd, vref, tap, fold, temperature, sweep=None):
     lines += driver("strobe", [(0, 0)])
     lines += [wrap(["Xanalog", "vref", "vdd", "0", "en", "fold", *bus("row", 16), *bus("col", 16), "strobe", "decision",
                     "kotis_analog"]),
-              ".control"]
-    if sweep:
-        lines += [f"dc temp {sweep[0]} {sweep[1]} {sweep[2]}", "wrdata static.txt v(xanalog.vtap) v(xanalog.vsense)"]
-    else:
-        lines += ["op", "let vtap_v = v(xanalog.vtap)", "let vsense_v = v(xanalog.vsense)", 'echo "vtap_v = $&vtap_v"',
-                  'echo "vsense_v = $&vsense_v"']
-    lines += [".endc", ".end"]
+              ".control",
+              "op",
+              "let vtap_v = v(xanalog.vtap)",
+              "let vsense_v = v(xanalog.vsense)",
+              'echo "vtap_v = $&vtap_v"',
+              'echo "vsense_v = $&vsense_v"',
+              ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"

@@ -68,31 +68,46 @@ def first_true_near(low, high, guess, decide):
     return top, False
 
 
-def bisect_crossing(decide, below, above, resolution, grow=2.0, limits=(-60.0, 180.0), tries=6):
+def bisect_crossing(decide, below, above, resolution, limits=(-60.0, 180.0), tries=6):
     """The temperature where decide turns from false (below it) to true (above it), within resolution.
 
-    The bracket [below, above] is checked first and widened by grow each side until it holds.
+    The bracket [below, above] is checked first. Where it does not hold, it moves outward by its own width, doubling
+    each step, and the end already decided becomes the bracket's other end.
     """
     if not below < above:
         raise ValueError("the bracket must rise")
     low_value, high_value = decide(below), decide(above)
+    if low_value and not high_value:
+        raise ValueError(f"the decision falls between {below} and {above}")
+    stride = above - below
     for _ in range(tries):
         if not low_value and high_value:
             break
-        width = above - below
         if low_value:
-            below = max(limits[0], below - grow * width)
+            above, below = below, max(limits[0], below - stride)
             low_value = decide(below)
-        if not high_value:
-            above = min(limits[1], above + grow * width)
+        else:
+            below, above = above, min(limits[1], above + stride)
             high_value = decide(above)
+        stride *= 2
     else:
-        if low_value or not high_value:
-            raise ValueError(f"no crossing between {below} and {above}")
-    while above - below > resolution:
+        raise ValueError(f"no crossing between {below} and {above}")
+    while above - below > resolution * (1 + 1e-9):
         middle = (above + below) / 2
         if decide(middle):
             above = middle
         else:
             below = middle
     return (above + below) / 2
+
+
+def line_root(points, values, low, high):
+    """Where the line through two (point, value) pairs crosses zero, or None outside [low, high] or when flat."""
+    (first, second), (first_value, second_value) = points, values
+    if first == second:
+        raise ValueError("the two points coincide")
+    slope = (second_value - first_value) / (second - first)
+    if slope == 0:
+        return None
+    root = first - first_value / slope
+    return root if low <= root <= high else None

@@ -1,12 +1,11 @@
+import math
+import operator
 import os
 from pathlib import Path
 
 from . import decks, ngspice
-import math
-
-from . import edges
-from .search import first_true_near
-from .waves import SimulationError, figure, read_wrdata
+from .search import first_true_near, line_root
+from .waves import SimulationError, figure
 
 CALIBRATION_C = 95.0
 PITCH_V = 0.002  # ladder pitch, used only to aim the first replay
@@ -44,17 +43,12 @@ class Replayer:
         self.timer.add(cpu)
         return figure(figures, "vtap_v"), figure(figures, "vsense_v")
 
-    def crossing(self, vdd, tap, fold, low, high, step=0.25):
-        """Temperature at which the static path's tap rises above the sensor, or None outside [low, high]."""
-        deck = decks.static_path(self.header, self.netlist, vdd, self.vref, tap, fold, 27, (low, high, step))
-        name = f"sweep_{self.timer.runs:04d}"
-        _, _, cpu = ngspice.run(deck, self.folder, name)
-        self.timer.add(cpu)
-        wave = read_wrdata(self.folder / "static.txt", ["vtap", "vsense"])
-        try:
-            return edges.crossing(wave["x"], wave["vtap"] - wave["vsense"], 0.0)
-        except ValueError:
-            return None
+    def crossing(self, vdd, tap, fold, near, span=2.0, reach=12.0):
+        """Temperature at which the static path's tap rises above the sensor, from operating points span either
+        side of near; None when the line through them crosses more than reach from near."""
+        ends = [near - span, near + span]
+        margins = [operator.sub(*self.static(celsius, vdd, tap, fold)) for celsius in ends]
+        return line_root(ends, margins, near - reach, near + reach)
 
 
 def first_hot_code(replayer, table, vdd, mode, codes, tap_of):

@@ -1,6 +1,6 @@
 import pytest
 
-from kotis.search import bisect_crossing, first_true, first_true_near
+from kotis.search import bisect_crossing, first_true, first_true_near, line_root
 
 
 def recording(threshold):
@@ -34,6 +34,23 @@ def test_crossing_outside_the_bracket_widens_it_either_side():
     assert bisect_crossing(lambda t: t > 70.2, 79.0, 83.0, 0.05) == pytest.approx(70.2, abs=0.05)
 
 
+def test_widening_reuses_the_decided_end():
+    calls = []
+
+    def decide(temperature):
+        calls.append(temperature)
+        return temperature > 89.3
+
+    assert bisect_crossing(decide, 89.8, 90.2, 0.1) == pytest.approx(89.3, abs=0.05)
+    assert len(calls) == len(set(calls)) == 2 + 2 + 3
+    assert calls[:4] == pytest.approx([89.8, 90.2, 89.4, 88.6])
+
+
+def test_a_falling_decision_fails():
+    with pytest.raises(ValueError):
+        bisect_crossing(lambda t: t < 80.0, 79.0, 81.0, 0.05)
+
+
 def test_a_decision_that_never_turns_fails():
     with pytest.raises(ValueError):
         bisect_crossing(lambda t: False, 79.0, 83.0, 0.05)
@@ -63,3 +80,19 @@ def test_a_good_guess_takes_two_decisions():
 def test_first_true_near_saturates_at_both_ends():
     assert first_true_near(0, 127, 64, lambda code: False) == (127, True)
     assert first_true_near(0, 127, 64, lambda code: True) == (0, True)
+
+
+def test_line_root_of_a_rising_and_a_falling_line():
+    assert line_root([78.0, 82.0], [-0.004, 0.012], 60, 100) == pytest.approx(79.0)
+    assert line_root([78.0, 82.0], [0.012, -0.004], 60, 100) == pytest.approx(81.0)
+    assert line_root([82.0, 78.0], [-0.004, 0.012], 60, 100) == pytest.approx(81.0)
+
+
+def test_line_root_outside_the_reach_or_flat_is_none():
+    assert line_root([78.0, 82.0], [0.010, 0.012], 60, 100) is None
+    assert line_root([78.0, 82.0], [0.01, 0.01], 60, 100) is None
+
+
+def test_line_root_of_one_point_fails():
+    with pytest.raises(ValueError):
+        line_root([80.0, 80.0], [0.0, 1.0], 60, 100)

@@ -1,0 +1,87 @@
+# KOTIS
+
+KOTIS is a per-core thermal trip monitor IP on IHP SG13G2. A folded triode-and-resistor temperature sensor is
+compared, one threshold at a time, against the taps of an rppd ladder by a preamp and a StrongARM comparator. A
+scan and fold controller steps the ladder and the fold and latches six flags (60, 70, 80, 90, 100 and 110 C) in
+one scan of under 3 us. One trim word, found at 95 C through the IP's own calibration mode, places every trip point
+within ±3 C of its threshold. The sensor core and the ladder run from a 1.0 V reference rail, and the comparator and
+the logic from the 1.08 to 1.32 V supply.
+
+This is a first cut: every block is in transistors and the controller is synthesised to kit cells, but nothing is
+drawn yet.
+
+```
+ vref 1.0 V ─┬──────────────┬───────────────┐
+             │              │               │ (bias only)
+        ┌────┴─────┐   ┌────┴─────┐   ┌─────┴──────┐   ┌───────────┐
+ fold ─►│  sensor  │   │  ladder  │   │   preamp   │──►│ StrongARM │──► decision
+  en ──►│  (fold)  │   │ 256 taps │   │ (resistive │   │ + latch   │
+        └────┬─────┘   └────┬─────┘   │   load)    │   └─────┬─────┘
+             │ vsense       │ vtap    └──┬─────┬───┘         │
+             └──────────────┼────────────┘inn  │inp          │
+                            └──────────────────┘             │
+ vdd 1.08..1.32 V ── preamp, StrongARM, switch drivers, kotis_ctrl
+        ┌────────────────────────────────────────────────────┴──┐
+ clk ──►│ kotis_ctrl: setup, six slots, fold, row/col select,   │──► flag[5:0]
+ en  ──►│ strobe, flag latch, trim arithmetic, calibration mode  │──► valid
+ cal ──►│                                                        │──► hot
+ trim ─►│                                                        │
+        └────────────────────────────────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Supply | Function |
+|---|---|---|---|
+| vref | supply | | 1.0 V reference rail of the sensor, the ladder string and the preamp bias |
+| vdd | supply | | 1.08 to 1.32 V, comparator, switch drivers and controller |
+| vss | supply | | ground |
+| clk | in | vdd | 16 MHz scan clock |
+| rst_n | in | vdd | asynchronous reset, active low |
+| en | in | vdd | scans without pause while high; the analog blocks draw no current while low |
+| cal[1:0] | in | vdd | 01 compares the high calibration tap in every slot, 10 the low one, 00 and 11 scan |
+| trim[6:0] | in | vdd | shifts all six taps, one ladder pitch (2.0 mV) a code, 64 is mid |
+| fold_trim[3:0] | in | vdd | two's complement, -8 to +7, shifts the three low taps and the low calibration tap |
+| flag[5:0] | out | vdd | flag[0] is 60 C, flag[5] is 110 C; all six update together at the end of a scan |
+| valid | out | vdd | high once a scan has completed since en rose |
+| hot | out | vdd | the last decision; reads the calibration comparison with cal set |
+
+The trim is found at 95 C and vdd 1.2 V: `trim` is searched with `cal = 01` for the first code that reads hot, then
+`fold_trim` with `cal = 10` likewise.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: `kotis_sensor`, `kotis_tgate`, `kotis_preamp`, `kotis_strongarm`, `kotis_latch` |
+| `spice/` | `kotis_ladder` (typed out by `gen_ladder.py`, committed beside it), `kotis_comparator`, the top `kotis` |
+| `rtl/kotis_ctrl.sv` | the scan and fold controller |
+| `syn/` | Yosys script and the writer of the synthesised controller as a SPICE netlist of kit cells |
+| `benches/` | ngspice decks (`sensor`, `offset`, `ladder`) and command benches (`trip`, `scan`) |
+| `kotis/` | the measurement library of the benches (parsing, bisection, slopes, flag judging, deck writing) |
+| `tests/` | pytest tests of the measurement library, the ladder script and the controller's tap table |
+| `signoff/` | sign-off configuration, the locked limits copy, and `pending` |
+| `doc/` | design notes and the design review table |
+
+## Tools
+
+The project needs the `signoff` command, which judges every bench figure against the specification's limits.
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only rows that
+stand on the pending list (`signoff/pending`), which CI prints. The build also uses ngspice, xschem, Yosys, Icarus
+Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+## Commands
+
+Run the monitor at typical, a whole-circuit scan at a chosen die temperature (flags, scan time and current):
+
+    make monitor TEMP=85
+
+Run the tests and the sign-off, as CI does:
+
+    make check
+
+`.ci/run` installs what the build needs and then calls `make check`.
