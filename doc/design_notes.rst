@@ -80,14 +80,6 @@ Time step too small at strobe edges
    with its default truncation tolerance. They run with ``trtol=1``. A replay takes about 17 CPU
    seconds at tt, of which the ladder takes most (14 s with the ladder alone, 3.5 s without it).
 
-Resistive supplies in the whole circuit
-   With vdd and vref behind a few ohms, and again behind 1 to 2 ohms with 50 to 200 pF of decoupling,
-   the whole-circuit run stopped with a time step too small on node vref or vdd at a clock edge
-   (1.27 us into the run at tt). Tighter iteration limits, gmin, abstol, a shunt resistance and the
-   trapezoidal method did not change that. A shunt of 1 Gohm on every node flipped a decision and
-   was rejected. The rails now come straight from their sources, while every logic input and the
-   clock still come through kit buffers with real edges.
-
 Whole-circuit run over 5 CPU minutes
    One whole-circuit run (a scan at tt, 95 C, the controller as 253 kit cells with 2372 transistors) took
    588 CPU seconds with the rails ideal, KLU, ``trtol=1``, ``reltol=1e-3`` and a 2 ns step ceiling. We

@@ -3,6 +3,8 @@ from pathlib import Path
 PERIOD = 62.5e-9  # 16 MHz bench clock
 EDGE = 1e-9       # source edge ahead of the kit buffers, which make the real edge
 FIRST_EDGE = 20e-9
+SOURCE_OHMS = "1k"
+WIRE_F = "100f"
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["spice/kotis_ladder.spice", "spice/kotis_comparator.spice", "spice/kotis.spice"]
 
@@ -39,19 +41,27 @@ def pwl(points):
     return "PWL(" + " ".join(words) + ")"
 
 
+def source_impedance(source):
+    """The bench's source impedance and the wire to a kit buffer's input; returns the buffer's input net.
+
+    A PWL source straight on a buffer's gate made ngspice stop with a time step too small inside the buffer.
+    """
+    return f"{source}_wire", [f"R{source} {source} {source}_wire {SOURCE_OHMS}", f"C{source}_wire {source}_wire 0 {WIRE_F}"]
+
+
 def driver(net, points, supply="vdrv"):
     """A logic input of the IP, driven by a kit buffer from a PWL source."""
     source = f"{net.replace('[', '').replace(']', '')}_source"
-    return [f"V{source} {source} 0 {pwl(points)}", f"Xdrive_{source} {net} {source} {supply} 0 sg13g2_buf_1"]
+    wire, lines = source_impedance(source)
+    return [f"V{source} {source} 0 {pwl(points)}", *lines, f"Xdrive_{source} {net} {wire} {supply} 0 sg13g2_buf_1"]
 
 
 def supplies(vref, vdd):
-    """The rails, and the drivers' own rail, so that the rails' currents read the IP alone.
-
-    The rails come straight from their sources: behind a few ohms the whole logic current lands on one solved node,
-    and ngspice stops on clock edges with a time step too small. Signals and clocks still come through kit buffers.
-    """
-    return [f"Vvref_source vref 0 {vref}", f"Vvdd_source vdd 0 {vdd}", f"Vvdrv vdrv 0 {vdd}"]
+    """The rails behind their sources' impedance with on-die decoupling, and the drivers' own rail, so that the
+    rails' currents read the IP alone."""
+    return [f"Vvref_source vref_source 0 {vref}", "Rvref_source vref_source vref 2", "Cvref_decoupling vref 0 50p",
+            f"Vvdd_source vdd_source 0 {vdd}", "Rvdd_source vdd_source vdd 1", "Cvdd_decoupling vdd 0 200p",
+            f"Vvdrv vdrv 0 {vdd}"]
 
 
 def includes(header, netlist):
@@ -104,7 +114,8 @@ def whole_circuit(header, netlist, control, temperature, vdd, vref, trim, fold_t
     lines = ["* KOTIS whole circuit", *includes(header, netlist), f".include {control}", f".temp {temperature}",
              *supplies(vref, vdd)]
     clock_source = f"PULSE(0 {high} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
-    lines += [f"Vclk_source clk_source 0 {clock_source}", "Xdrive_clk clk clk_source vdrv 0 sg13g2_buf_2"]
+    clock_wire, clock_lines = source_impedance("clk_source")
+    lines += [f"Vclk_source clk_source 0 {clock_source}", *clock_lines, f"Xdrive_clk clk {clock_wire} vdrv 0 sg13g2_buf_2"]
     lines += driver("rst_n", [(0, 0), (FIRST_EDGE + PERIOD / 2, high)])
     lines += driver("en", [(0, 0), (enable, high)])
     for bit in range(2):
