@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/kotis_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(XSCHEM_CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists ladder ctrl test check monitor clean
+.PHONY: all netlists ladder ctrl test check monitor powerup clean
 TEMP ?= 85
 
 all: netlists ladder ctrl
@@ -40,6 +40,10 @@ check: test
 # one whole-circuit scan at tt and a chosen die temperature: flags, scan time, current
 monitor: all
 	signoff sim signoff/kotis.toml scan --corner tt --at temp=$(TEMP)
+
+# vref up with vdd off, at every corner
+powerup: all
+	signoff sim signoff/kotis.toml powerup
 
 clean:
 	rm -rf build

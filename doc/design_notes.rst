@@ -75,10 +75,31 @@ seconds, which set the time step of the whole-circuit run.
 Simulation
 ----------
 
+Time step too small inside the bench's buffers
+   In the first sign-off run, 9 of the 18 whole-circuit runs stopped with a time step too small on the
+   internal node of the kit buffer that drives the clock or ``rst_n`` (tt at -20, 27 and 55 C among them),
+   at random points of the scan. The PWL and pulse sources sat straight on the buffers' gates. A step
+   ceiling of 1 ns, a stronger clock buffer, ``itl4=100``, and the default ``trtol`` with ``reltol=1e-4``
+   all failed the same way on the run at tt, -20 C. Each source now drives its buffer through 1 kohm and
+   100 fF, a source impedance and a short wire, which completed that run (587 CPU seconds). The same
+   failure had stopped every earlier try with vref and vdd behind a few ohms and their decoupling, on
+   node vref or vdd, so the rails had been ideal sources for a while. With the drivers mended, the run
+   at tt, -20 C also completes with vref behind 2 ohm and 50 pF and vdd behind 1 ohm and 200 pF
+   (624 CPU seconds), and the benches use these rails.
+
 Time step too small at strobe edges
    The slot replays stopped with a time step too small at the strobe and clock edges when KLU ran
-   with its default truncation tolerance. They run with ``trtol=1``. A replay takes about 17 CPU
-   seconds at tt, of which the ladder takes most (14 s with the ladder alone, 3.5 s without it).
+   with its default truncation tolerance, so they ran with ``trtol=1`` for a while, at about 17 CPU
+   seconds a replay at tt (14 s of it the ladder's). Once the bench's sources drove their buffers
+   through a source impedance, the default tolerance served again. One replay took 16 s against 25 s
+   with ``trtol=1``, and the trip bench at ff_hot gave the same trip points in half the CPU time
+   (730 s against 1458 s, ``signoff sim ... trip --corner ff_hot``).
+
+Operating points without a pivot
+   In the first clean-clone sign-off run, some operating points of the static path (the trip bench's
+   aim) took 30 s to 7.5 minutes. ngspice's default sparse solver found no pivot at some taps and then
+   stepped gmin. The static deck now uses KLU, which solved the slowest of them in 4.8 CPU seconds with
+   the same voltages.
 
 Whole-circuit run over 5 CPU minutes
    One whole-circuit run (a scan at tt, 95 C, the controller as 253 kit cells with 2372 transistors) took
@@ -87,9 +108,24 @@ Whole-circuit run over 5 CPU minutes
    still running after 10 CPU minutes and was stopped. A step ceiling of 4 ns or 10 ns stopped with a
    time step too small at the clock driver. Starting the scan one and a half cycles after the first
    clock edge instead of four and a half, and ending the run one cycle after ``valid`` instead of four,
-   brought it to 524 CPU seconds (scratch runs of the scan bench's deck, tt, 95 C, trim 65). This is
-   still over 5 minutes. The run keeps every row, and its cost is printed by the scan bench as
-   ``whole_circuit_cpu_s``.
+   brought it to 524 CPU seconds (scratch runs of the scan bench's deck, tt, 95 C, trim 65). With the
+   sources mended, the default ``trtol`` still stops on vref as the analog blocks power up, with the
+   rails ideal, behind their resistors alone, or with decoupling. ``trtol=3`` completed in 401 CPU
+   seconds against 621 s for ``trtol=1`` on the same deck at tt, with the same flags and scan time and
+   0.6% more current, but stopped on vref at ff_hot at -20 and 110 C. The run keeps ``trtol=1`` and
+   takes 520 to 670 CPU seconds (first clean-clone sign-off run), over 5 minutes. It keeps every row,
+   and the scan bench prints its cost as ``whole_circuit_cpu_s``.
+
+Trip bench over its time-out
+   The first trip bench at tt had not finished after 30 minutes (``signoff sim ... trip --corner tt``
+   while five other benches ran). Its aim came from a DC temperature sweep of the static path, which
+   took 5 s at some slots and over 2 minutes at others. The replayed trip points also lay 0.15 to
+   0.65 C from that aim, and a bracket that missed grew on both sides. Each aim now comes from two
+   operating points 2 C either side of the threshold. A bracket that misses moves outward and keeps the
+   end already decided. At a neighbouring code the aim is the replayed trip moved by the static shift,
+   and the bisection stops at 0.2 C, so each trip point lies within 0.1 C of the printed figure. The
+   bench then took 21 CPU minutes and 91 ngspice runs at tt with a 0.1 C resolution, and 18 CPU minutes
+   and 82 runs at ss_cold with 0.2 C (scratch ``signoff sim`` runs with other benches beside them).
 
 Bracketed names in ngspice control blocks
    In a ``.control`` block ngspice reads ``flag[5]`` as an index into a vector, so the benches give

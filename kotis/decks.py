@@ -94,8 +94,7 @@ def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles)
               "Xsample sampled_q sampled_qn strobe_n decision vdd vdd 0 sg13g2_dfrbp_1",
               "Xstrobe_n strobe_n strobe vdd 0 sg13g2_inv_1",
               ".save v(decision)",
-              "* KLU with the default trtol stops on strobe edges with a time step too small",
-              ".option klu trtol=1",
+              ".option klu",
               f".tran 1n {sample + 1e-9:.6e}",
               f".meas tran decision_v find v(decision) at={sample:.6e}",
               ".end"]
@@ -131,6 +130,7 @@ def whole_circuit(header, netlist, control, temperature, vdd, vref, trim, fold_t
               *[f"Xload_{index} load_{index} {net} vdrv 0 sg13g2_inv_1" for index, net in enumerate(flags + ["valid", "hot"])],
               f".save v(en) v(valid) i(Vvref_source) i(Vvdd_source) {' '.join(f'v({net})' for net in flags)}",
               "* flags are judged 5 C or more from a threshold, about 16 mV, so a coarser tolerance serves",
+              "* a larger trtol stops with a time step too small on vref as the analog blocks power up",
               ".option klu trtol=1 reltol=1e-3",
               f".tran 2n {stop:.6e}",
               ".control",
@@ -153,6 +153,8 @@ def static_path(header, netlist, vdd, vref, tap, fold, temperature):
     lines += driver("strobe", [(0, 0)])
     lines += [wrap(["Xanalog", "vref", "vdd", "0", "en", "fold", *bus("row", 16), *bus("col", 16), "strobe", "decision",
                     "kotis_analog"]),
+              "* the default sparse solver finds no pivot at some taps and takes minutes over gmin stepping",
+              ".option klu",
               ".control",
               "op",
               "let vtap_v = v(xanalog.vtap)",

@@ -1,3 +1,14 @@
+def _narrow(bottom, top, decide):
+    """The first true code above bottom (known false) up to top (known true)."""
+    while top - bottom > 1:
+        middle = (top + bottom) // 2
+        if decide(middle):
+            top = middle
+        else:
+            bottom = middle
+    return top
+
+
 def first_true(low, high, decide):
     """Smallest integer in [low, high] for which decide is true, for a decide that is false then true.
 
@@ -8,14 +19,7 @@ def first_true(low, high, decide):
         raise ValueError("empty range")
     if not decide(high):
         return high, True
-    top = high
-    bottom = low - 1
-    while top - bottom > 1:
-        middle = (top + bottom) // 2
-        if decide(middle):
-            top = middle
-        else:
-            bottom = middle
+    top = _narrow(low - 1, high, decide)
     return top, top == low
 
 
@@ -59,13 +63,7 @@ def first_true_near(low, high, guess, decide):
             if ask(top):
                 break
             bottom, stride = top, stride * 2
-    while top - bottom > 1:
-        middle = (top + bottom) // 2
-        if ask(middle):
-            top = middle
-        else:
-            bottom = middle
-    return top, False
+    return _narrow(bottom, top, ask), False
 
 
 def bisect_crossing(decide, below, above, resolution, limits=(-60.0, 180.0), tries=6):

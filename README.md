@@ -31,7 +31,17 @@ drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells netlisted by xschem, the controller synthesised to kit
+cells, all in transistors; nothing is drawn or extracted yet). They come from one sign-off run, `make check` on a
+clean clone on RUN_DATE, and are the worst over the corners that each row names (tt 1.2 V 27 C, ss_cold 1.08 V
+-20 C with wcs passives, ff_hot 1.32 V 110 C with bcs passives).
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+RESULTS_ROWS
+
+The rows that are not built yet, the model, the logic bench and the controller's flow, stand on the pending list
+with the drawn sensor core, the planted faults and the datasheet.
 
 ## Ports
 
