@@ -76,8 +76,8 @@ Findings
      - Switch wells on vdd forward-bias from the upper taps when vref comes up first.
      - moderate
      - Every PMOS on the vref side has its well on vref; ``kotis_tgate`` has a well pin.
-     - The power-up bench, vref at 1.0 V with vdd at 0 V and floating, at every corner, recorded in the
-       design notes
+     - ``powerup_floating_vdd``, a project row on the power-up bench (vref at 1.0 V, vdd at 0 V and
+       floating) at every corner; the figures are in the design notes
    * - DR10
      - An offset budget of 2.55 mV against 3 mV on a 30-sample sigma fails about one seed set in
        twelve.

@@ -32,13 +32,31 @@ drawn yet.
 ## Results
 
 Every figure below is from the schematic (leaf cells netlisted by xschem, the controller synthesised to kit
-cells, all in transistors; nothing is drawn or extracted yet). They come from one sign-off run, `make check` on a
-clean clone on RUN_DATE, and are the worst over the corners that each row names (tt 1.2 V 27 C, ss_cold 1.08 V
--20 C with wcs passives, ff_hot 1.32 V 110 C with bcs passives).
+cells, all in transistors; nothing is drawn or extracted yet). They come from the sign-off run of `make check` on
+a clean clone of commit 04bb305 on 2026-12-24, and each is the worst over the corners that its row names (tt
+1.2 V 27 C, ss_cold 1.08 V -20 C with wcs passives, ff_hot 1.32 V 110 C with bcs passives). In that run the
+power-up row stopped on a configuration error (its bench sets no vdd), so its figure comes from
+`signoff sim signoff/kotis.toml powerup` at each corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-RESULTS_ROWS
+| Sensitivity, low segment (fitted, -20 to 85 C) | at least 2.0 mV/C | 3.17 mV/C | ss_cold | met |
+| Sensitivity, high segment (fitted, 85 to 110 C) | at least 2.0 mV/C | 3.11 mV/C | ff_hot | met |
+| Smallest local slope, low segment (5 C steps) | at least 2.0 mV/C | 2.35 mV/C | ss_cold | met (project row) |
+| Smallest local slope, high segment (5 C steps) | at least 2.0 mV/C | 3.08 mV/C | ff_hot | met (project row) |
+| Slope match | at most 15% | 4.8% | tt | met |
+| Sensitivity, stretch | at least 3.0 mV/C | 3.26 and 3.11 mV/C | tt | met (gates nothing) |
+| Trip accuracy after the 95 C trim | at most 3 C | 1.16 C | ss_cold | met |
+| Trim step, either field | at most 1 C | 0.65 C | ff_hot | met |
+| Scan time, en to valid | at most 3 us | 2.156 us | every corner, -20 to 110 C | met |
+| Supply current, both rails, logic included | at most 40 uA | 21.1 uA | tt, 27 C | met |
+| Flag errors, whole circuit, -20, 75, 95 and 110 C | 0 | 0 | every corner | met |
+| Flag errors, whole circuit, 55, 65, 85, 105 and 114 C | 0 | 0 | tt | met |
+| Offset sigma, 30 mismatch samples | at most 3 mV | 1.45 mV | tt | met |
+| Ladder settling after a select edge | at most 187 ns | 151 ns | ss_cold | met (project row) |
+| Floating vdd with vref up | at most 100 mV | 9.3 mV | ff_hot | met (project row) |
+| Model agreement | at most 0.5 C | | | pending, the model is not built |
+| Logic bench, setup and hold slack, route violations | | | | pending, not built |
 
 The rows that are not built yet, the model, the logic bench and the controller's flow, stand on the pending list
 with the drawn sensor core, the planted faults and the datasheet.
