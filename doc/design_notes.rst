@@ -127,6 +127,12 @@ Trip bench over its time-out
    bench then took 21 CPU minutes and 91 ngspice runs at tt with a 0.1 C resolution, and 18 CPU minutes
    and 82 runs at ss_cold with 0.2 C (scratch ``signoff sim`` runs with other benches beside them).
 
+Sign-off run time
+   The first clean-clone run of ``.ci/run`` took 41.5 minutes on 8 cores, with the slow operating points
+   and ``trtol=1`` in the replays. With both mended it took 29.2 minutes and 207 CPU minutes (commit
+   5d53b83), of which the 18 whole-circuit runs take about 180. The scan bench repeats the trim search
+   in each of its runs, which costs about a minute each.
+
 Bracketed names in ngspice control blocks
    In a ``.control`` block ngspice reads ``flag[5]`` as an index into a vector, so the benches give
    their own nets plain names (``flag5``) and keep brackets only inside the IP.

@@ -33,10 +33,9 @@ drawn yet.
 
 Every figure below is from the schematic (leaf cells netlisted by xschem, the controller synthesised to kit
 cells, all in transistors; nothing is drawn or extracted yet). They come from the sign-off run of `make check` on
-a clean clone of commit 04bb305 on 2026-12-24, and each is the worst over the corners that its row names (tt
-1.2 V 27 C, ss_cold 1.08 V -20 C with wcs passives, ff_hot 1.32 V 110 C with bcs passives). In that run the
-power-up row stopped on a configuration error (its bench sets no vdd), so its figure comes from
-`signoff sim signoff/kotis.toml powerup` at each corner.
+a clean clone of commit 5d53b83 on 2026-12-24 (29 minutes on 8 cores, verdict SIGNOFF OPEN), and each is the
+worst over the corners that its row names (tt 1.2 V 27 C, ss_cold 1.08 V -20 C with wcs passives, ff_hot 1.32 V
+110 C with bcs passives).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
