@@ -131,8 +131,8 @@ Sign-off run time
    The first clean-clone run of ``.ci/run`` took 41.5 minutes on 8 cores, with the slow operating points
    and ``trtol=1`` in the replays. With both mended it took 29.2 minutes and 207 CPU minutes (commit
    5d53b83). The 18 whole-circuit runs took 156 CPU minutes of it, the three trip benches 32 and the
-   trim searches of the scan bench 15. The scan bench repeats the trim search
-   in each of its runs, at under a minute each.
+   trim searches of the scan bench 15. The scan bench repeats the trim search in each of its runs, at
+   under a minute each.
 
 Bracketed names in ngspice control blocks
    In a ``.control`` block ngspice reads ``flag[5]`` as an index into a vector, so the benches give
