@@ -80,7 +80,14 @@ Xcol15 col[15] col_in15 vdd 0 sg13g2_buf_1
 Xladder vref vdd 0 en row[15] row[14] row[13] row[12] row[11] row[10] row[9] row[8] row[7] row[6]
 + row[5] row[4] row[3] row[2] row[1] row[0] col[15] col[14] col[13] col[12] col[11] col[10] col[9]
 + col[8] col[7] col[6] col[5] col[4] col[3] col[2] col[1] col[0] vtap kotis_ladder
-XCpreamp vtap 0 cparasitic C=20f
+
+* LOAD
+* the preamp as in the monitor, its other input held mid-window behind the sensor's output resistance;
+* its bias has a vref source of its own so that i(Vvref) reads the string alone
+Vvref_load vref_load 0 {vref}
+Vsense sense_source 0 0.6
+XRsense sense_source sense 0 rppd w=0.5e-6 l=100e-6 b=0 m=1
+Xpreamp vdd 0 vref_load en vtap sense outp outn kotis_preamp
 
 .control
 save v(vtap) i(Vvref)
