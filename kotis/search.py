@@ -88,7 +88,7 @@ def bisect_crossing(decide, below, above, resolution, limits=(-60.0, 180.0), tri
             below, above = above, min(limits[1], above + stride)
             high_value = decide(above)
         stride *= 2
-    else:
+    if low_value or not high_value:
         raise ValueError(f"no crossing between {below} and {above}")
     while above - below > resolution * (1 + 1e-9):
         middle = (above + below) / 2

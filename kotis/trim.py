@@ -51,7 +51,7 @@ class Replayer:
         return line_root(ends, margins, near - reach, near + reach)
 
 
-def first_hot_code(replayer, table, vdd, mode, codes, tap_of):
+def first_hot_code(replayer, table, vdd, codes, tap_of):
     """The first code whose calibration slot reads hot, searched from an operating-point estimate."""
     cycles = table.timing.slot_cycles[1]
     start = codes[len(codes) // 2]
@@ -74,9 +74,9 @@ def search(replayer, table, vdd):
     the low calibration tap (fold asserted). Each decision replays a calibration slot from a settled previous one;
     an operating point aims the first replay, and the replays alone decide.
     """
-    trim, trim_saturated = first_hot_code(replayer, table, vdd, "high", list(range(128)),
+    trim, trim_saturated = first_hot_code(replayer, table, vdd, list(range(128)),
                                           lambda code: table.cal("high", code, 0))
-    fold_trim, fold_saturated = first_hot_code(replayer, table, vdd, "low", list(range(-8, 8)),
+    fold_trim, fold_saturated = first_hot_code(replayer, table, vdd, list(range(-8, 8)),
                                                lambda code: table.cal("low", trim, code))
     return trim, fold_trim, trim_saturated or fold_saturated
 

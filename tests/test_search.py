@@ -46,6 +46,11 @@ def test_widening_reuses_the_decided_end():
     assert calls[:4] == pytest.approx([89.8, 90.2, 89.4, 88.6])
 
 
+def test_a_bracket_that_holds_after_its_last_move_is_kept():
+    # the sixth move reaches 80.2 + 0.4 * 63 = 105.4, just past the crossing
+    assert bisect_crossing(lambda t: t > 105.0, 79.8, 80.2, 0.1) == pytest.approx(105.0, abs=0.05)
+
+
 def test_a_falling_decision_fails():
     with pytest.raises(ValueError):
         bisect_crossing(lambda t: t < 80.0, 79.0, 81.0, 0.05)
