@@ -57,13 +57,24 @@ Ladder
 Slow settling with wide switches
    With two parallel transmission gates of W = 1 um per tap the column bus carried so much junction
    capacitance that a tap did not settle within the 187 ns that a slot allows (scratch ladder deck, tt). One gate of
-   W = 0.3 um per tap settles in 126 ns at tt, 151 ns at ss and 111 ns at ff (ladder bench).
+   W = 0.3 um per tap settled in 126 ns at tt, 151 ns at ss and 111 ns at ff on the ladder bench with
+   20 fF as its load, which was too light (below).
 
 Tempco of the string ends
    A top and bottom resistor of a different geometry from the units gave the ends another
    temperature coefficient, which moved the taps with temperature. Both are now built from the
    same rppd unit, so the string divides alike at every temperature (ladder bench, tt: pitch
    1.9997 mV).
+
+Ladder settled against the wrong load
+   The ladder bench loaded vtap with 20 fF, while the preamp that it drives in the monitor has about
+   125 fF at its input. With 20 fF a tap settled to 0.3 mV in 126 ns at tt, 151 ns at ss_cold and
+   111 ns at ff_hot (clean-clone sign-off run of commit 5d53b83). With the preamp itself as the load it
+   takes 222 ns, 333 ns and 190 ns (``signoff sim signoff/kotis.toml ladder``, schematic), over the
+   187 ns that a four-cycle slot leaves. The bench now carries the preamp, and the row stands on the
+   pending list. The slot replays of the trip bench always had the real load, so the trip accuracy
+   figures include the unsettled part. A lower-resistance string (it draws 4 uA of the 40 uA) or a
+   fifth cycle in every slot would close it.
 
 Controller
 ----------

@@ -52,7 +52,7 @@ worst over the corners that its row names (tt 1.2 V 27 C, ss_cold 1.08 V -20 C w
 | Flag errors, whole circuit, -20, 75, 95 and 110 C | 0 | 0 | every corner | met |
 | Flag errors, whole circuit, 55, 65, 85, 105 and 114 C | 0 | 0 | tt | met |
 | Offset sigma, 30 mismatch samples | at most 3 mV | 1.45 mV | tt | met |
-| Ladder settling after a select edge | at most 187 ns | 151 ns | ss_cold | met (project row) |
+| Ladder settling after a select edge, preamp as load | at most 187 ns | 333 ns | ss_cold | missed (project row), pending; figure from `signoff sim signoff/kotis.toml ladder` after the bench got its real load |
 | Floating vdd with vref up | at most 100 mV | 9.3 mV | ff_hot | met (project row) |
 | Model agreement | at most 0.5 C | | | pending, the model is not built |
 | Logic bench, setup and hold slack, route violations | | | | pending, not built |
