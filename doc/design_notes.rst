@@ -41,10 +41,10 @@ Decision memory in the first latch
 Long offset runs
    A single slow differential ramp with a strobe every cycle took several CPU minutes a sample. The
    offset bench now runs a coarse ramp to find the flip and a fine ramp around it (3.4 CPU seconds
-   a sample at tt).
+   a sample at tt, offset bench on the schematic).
 
 Preamp gain at the top of the window
-   The resistively loaded pair keeps a gain near 8 (7.9 at tt, mid window) but loses it where the
+   The resistively loaded pair keeps a gain near 8 (7.9 at tt, mid window, scratch preamp decks on the schematic) but loses it where the
    common mode nears the top of the comparison window on a low supply (0.05 at ff, 110 C, 1.08 V with
    the inputs at 0.93 V), because the tail runs out of voltage. This is a limit of the topology.
    Every tap that the trimmed thresholds use lies between 0.46 and 0.71 V, where the gain holds, so
@@ -81,7 +81,7 @@ Controller
 
 No failures were met in the controller. The synthesised netlist, run in transistors on its own, matched
 the RTL slot for slot. Run alone at a maximum time step of 0.1 to 0.2 ns it took 600 to 1200 CPU
-seconds, which set the time step of the whole-circuit run.
+seconds (scratch decks of the controller alone, kit cells in transistors), which set the time step of the whole-circuit run.
 
 Simulation
 ----------
