@@ -33,7 +33,7 @@ drawn yet.
 
 Every figure below is from the schematic (leaf cells netlisted by xschem, the controller synthesised to kit
 cells, all in transistors; nothing is drawn or extracted yet). They come from the sign-off run of `make check` on
-a clean clone of commit 5d53b83 on 2026-12-24 (29 minutes on 8 cores, verdict SIGNOFF OPEN), and each is the
+a clean clone of commit c599886 on 2026-12-24 (28 minutes on 8 cores, verdict SIGNOFF OPEN), and each is the
 worst over the corners that its row names (tt 1.2 V 27 C, ss_cold 1.08 V -20 C with wcs passives, ff_hot 1.32 V
 110 C with bcs passives).
 
@@ -52,13 +52,14 @@ worst over the corners that its row names (tt 1.2 V 27 C, ss_cold 1.08 V -20 C w
 | Flag errors, whole circuit, -20, 75, 95 and 110 C | 0 | 0 | every corner | met |
 | Flag errors, whole circuit, 55, 65, 85, 105 and 114 C | 0 | 0 | tt | met |
 | Offset sigma, 30 mismatch samples | at most 3 mV | 1.45 mV | tt | met |
-| Ladder settling after a select edge, preamp as load | at most 187 ns | 333 ns | ss_cold | missed (project row), pending; figure from `signoff sim signoff/kotis.toml ladder` after the bench got its real load |
+| Ladder settling after a select edge, preamp as load | at most 187 ns | 333 ns | ss_cold | missed (project row), on the pending list |
 | Floating vdd with vref up | at most 100 mV | 9.3 mV | ff_hot | met (project row) |
 | Model agreement | at most 0.5 C | | | pending, the model is not built |
 | Logic bench, setup and hold slack, route violations | | | | pending, not built |
 
-The rows that are not built yet, the model, the logic bench and the controller's flow, stand on the pending list
-with the drawn sensor core, the planted faults and the datasheet.
+The ladder settling row and the rows that are not built yet (the model, the logic bench and the controller's
+flow) stand on the pending list, with the drawn sensor core, the planted faults and the datasheet. Trip accuracy
+comes from slot replays with the preamp as the ladder's load, so it includes the unsettled part of a tap.
 
 ## Ports
 
