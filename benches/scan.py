@@ -35,7 +35,7 @@ def main():
 
     code, fold_code, saturated = trim.search(replayer, table, settings["vdd_nominal"])
     header, netlist = ngspice.corner_files()
-    deck, _, _ = decks.whole_circuit(header, netlist, CONTROL, settings["temp"], settings["vdd"], settings["vref"],
+    deck, _, _ = decks.whole_circuit(header, netlist, CONTROL, table.timing, settings["temp"], settings["vdd"], settings["vref"],
                                      code, fold_code & 15)
     ngspice.check_defined([deck, CONTROL.read_text()] + [(ROOT / level).read_text() for level in decks.LEVELS],
                           netlist.read_text())

@@ -101,15 +101,17 @@ def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles)
     return "\n".join(lines) + "\n"
 
 
-def whole_circuit(header, netlist, control, temperature, vdd, vref, trim, fold_trim, cal=0, scans=1):
+def whole_circuit(header, netlist, control, timing, temperature, vdd, vref, trim, fold_trim, cal=0, scans=1):
     """The monitor with its controller as kit cells: reset, then en at a falling clock edge, then scans.
+
+    timing is the controller's slot timing (kotis.rtl.SlotTiming); the run stops one cycle after valid.
 
     Writes whole.txt with time, v(en), v(valid), i(Vvref_source), i(Vvdd_source) and the six flags.
     Returns (deck, time of en's edge at the source, time the run stops).
     """
     high = vdd
     enable = FIRST_EDGE + PERIOD + PERIOD / 2
-    stop = enable + (35 * scans + 1) * PERIOD
+    stop = enable + (timing.valid_cycle + (scans - 1) * timing.scan_cycles + 1) * PERIOD
     lines = ["* KOTIS whole circuit", *includes(header, netlist), f".include {control}", f".temp {temperature}",
              *supplies(vref, vdd)]
     clock_source = f"PULSE(0 {high} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
