@@ -21,13 +21,13 @@ module kotis_ctrl (
     // TAP BASE ADDRESSES
     // Ladder tap at trim 64 and fold_trim 0; tap 0 is 0.420 V, one step is 2.0 mV.
     // Values from tools/base_addresses.py on the sensor bench at tt.
-    localparam logic [7:0] BASE_CAL_HIGH = 8'd100;  // 95 C, fold released
-    localparam logic [7:0] BASE_CAL_LOW  = 8'd51;   // 95 C, fold asserted
-    localparam logic [7:0] BASE_90C      = 8'd107;
-    localparam logic [7:0] BASE_100C     = 8'd92;
-    localparam logic [7:0] BASE_110C     = 8'd76;
-    localparam logic [7:0] BASE_60C      = 8'd109;
-    localparam logic [7:0] BASE_70C      = 8'd92;
+    localparam logic [7:0] BASE_CAL_HIGH = 8'd102;  // 95 C, fold released
+    localparam logic [7:0] BASE_CAL_LOW  = 8'd52;   // 95 C, fold asserted
+    localparam logic [7:0] BASE_90C      = 8'd109;
+    localparam logic [7:0] BASE_100C     = 8'd94;
+    localparam logic [7:0] BASE_110C     = 8'd78;
+    localparam logic [7:0] BASE_60C      = 8'd110;
+    localparam logic [7:0] BASE_70C      = 8'd93;
     localparam logic [7:0] BASE_80C      = 8'd76;
 
     // SCAN SEQUENCE

@@ -11,22 +11,22 @@ C {ipin.sym} 0 -340 0 0 {name=p3 lab=en}
 C {ipin.sym} 0 -320 0 0 {name=p4 lab=fold}
 C {opin.sym} 0 -300 0 0 {name=p5 lab=vsense}
 T {DIVIDER} 200 -420 0 0 0.3 0.3 {}
-T {R_FOLD, 6 units: sets the fold step (about 100 mV at 95 C)} 240 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 -300 0 0 {name=RF[5:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_FOLD, 6 units of 5 kohm: sets the fold step (about 100 mV at 95 C)} 240 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 240 -300 0 0 {name=RF[5:0] w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -330 0 0 {name=l1 lab=vref,rf[4:0]}
 C {lab_pin.sym} 240 -270 0 0 {name=l2 lab=rf[4:0],nfold}
-T {Bypass: 0.2% of R_A on, long enough to leak under 1 nA off at 110 C} 340 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -300 0 0 {name=MFOLD l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Bypass: under 0.5% of R_A on at ss, -20 C; L = 0.5u keeps its leakage off at 110 C far below the divider current} 340 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -300 0 0 {name=MFOLD l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -330 0 0 {name=l3 lab=vref}
 C {lab_pin.sym} 340 -300 0 0 {name=l4 lab=fold_b}
 C {lab_pin.sym} 380 -270 0 0 {name=l5 lab=nfold}
 C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=vref}
-T {R_A, 30 units: with M1 sets the PTAT divider, node near 0.39 V at 95 C} 240 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 -160 0 0 {name=RA[29:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_A, 30 units of 5 kohm: with M1 sets the PTAT divider; 1u wide so the node pole stays fast} 240 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 240 -160 0 0 {name=RA[29:0] w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -190 0 0 {name=l7 lab=nfold,ra[28:0]}
 C {lab_pin.sym} 240 -130 0 0 {name=l8 lab=ra[28:0],node}
-T {M1: triode resistor about 0.35 Mohm, W/L sets the level at 95 C} 240 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -20 0 0 {name=M1 l=16.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: triode, about 100 kohm; L near M2's so the thresholds track, L sets the 95 C level} 240 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -20 0 0 {name=M1 l=8.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -50 0 0 {name=l9 lab=node}
 C {lab_pin.sym} 220 -20 0 0 {name=l10 lab=gate1}
 C {lab_pin.sym} 260 10 0 0 {name=l11 lab=vss}
@@ -46,8 +46,8 @@ T {R_D, 24 units: gain R_D/R_S of 3.4 for 3.2 mV/C} 740 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 760 -300 0 0 {name=RD[23:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -330 0 0 {name=l19 lab=dtop,rd[22:0]}
 C {lab_pin.sym} 760 -270 0 0 {name=l20 lab=rd[22:0],vsense}
-T {M2: long channel for a low threshold, W*L of 39 um2} 640 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -160 0 0 {name=M2 l=6u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2: long channel for a low threshold; W*L of 17 um2 keeps its gate pole fast} 640 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -160 0 0 {name=M2 l=4u w=4.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -190 0 0 {name=l21 lab=vsense}
 C {lab_pin.sym} 620 -160 0 0 {name=l22 lab=node}
 C {lab_pin.sym} 660 -130 0 0 {name=l23 lab=src}
