@@ -101,6 +101,53 @@ def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles)
     return "\n".join(lines) + "\n"
 
 
+def scan_steps(header, netlist, temperature, vdd, vref, slots, timing):
+    """The analog path through one scan from power-down and into the next, with the controller's slot timing.
+
+    slots holds (tap, fold) for each slot of a scan and then the first slot of the next one. The selects take the
+    first slot at the power edge, as the controller loads them; every later slot moves them at its first edge and
+    strobes in its last cycle. Writes steps.txt with time, v(vtap) and v(vsense), and prints a few string taps.
+    Returns (deck, [(select edge, strobe edge)] for each slot, the first from the power edge).
+    """
+    if len(slots) != len(timing.slot_cycles) + 1:
+        raise ValueError(f"{len(slots)} slots for a scan of {len(timing.slot_cycles)} and one more")
+    edge = lambda cycle: FIRST_EDGE + cycle * PERIOD
+    strobes = list(timing.strobe_cycles) + [timing.strobe_cycles[0] + timing.scan_cycles]
+    cycles = list(timing.slot_cycles) + [timing.slot_cycles[0]]
+    changes = [timing.power_cycle] + [stop - length + 1 for stop, length in zip(strobes[1:], cycles[1:])]
+    windows = [(edge(change), edge(stop)) for change, stop in zip(changes, strobes)]
+    high = vdd
+    lines = ["* KOTIS scan steps", *includes(header, netlist), f".temp {temperature}", *supplies(vref, vdd)]
+    selected = [one_hot(tap) for tap, _ in slots]
+    for name, position in (("row", 0), ("col", 1)):
+        for index in range(16):
+            points = [(0, 0)] + [(edge(change), high * (choice[position] == index))
+                                 for change, choice in zip(changes, selected)]
+            lines += driver(f"{name}[{index}]", points)
+    lines += driver("fold", [(0, 0)] + [(edge(change), high * fold) for change, (_, fold) in zip(changes, slots)])
+    lines += driver("en", [(0, 0), (edge(timing.power_cycle), high)])
+    strobe = [(0, 0)]
+    for stop in strobes:
+        strobe += [(edge(stop), high), (edge(stop) + PERIOD / 2, 0)]
+    lines += driver("strobe", strobe)
+    stop_time = edge(strobes[-1]) + PERIOD / 2
+    taps = (0, 1, 15, 16, 127, 128, 254, 255)
+    lines += [wrap(["Xanalog", "vref", "vdd", "0", "en", "fold", *bus("row", 16), *bus("col", 16), "strobe", "decision",
+                    "kotis_analog"]),
+              "* the controller's decision flip-flop",
+              "Xsample sampled_q sampled_qn strobe_n decision vdd vdd 0 sg13g2_dfrbp_1",
+              "Xstrobe_n strobe_n strobe vdd 0 sg13g2_inv_1",
+              ".save v(xanalog.vtap) v(xanalog.vsense) " + " ".join(f"v(xanalog.xladder.tap{tap})" for tap in taps),
+              ".option klu",
+              ".control",
+              f"tran 0.5n {stop_time:.6e} 0 1n",
+              "wrdata steps.txt v(xanalog.vtap) v(xanalog.vsense)",
+              *[f"meas tran tap{tap}_v find v(xanalog.xladder.tap{tap}) at={stop_time - PERIOD / 4:.6e}" for tap in taps],
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", windows
+
+
 def whole_circuit(header, netlist, control, timing, temperature, vdd, vref, trim, fold_trim, cal=0, scans=1):
     """The monitor with its controller as kit cells: reset, then en at a falling clock edge, then scans.
 

@@ -32,3 +32,30 @@ def level(time, volts, at, supply):
     if value < 0.3 * supply:
         return 0
     raise ValueError(f"{value:.3f} V at {at * 1e9:.1f} ns is no logic level on a {supply} V supply")
+
+
+def settle_time(time, volts, start, stop, tolerance):
+    """Time from start until volts last lies outside tolerance of its value at stop, and stays inside to stop.
+
+    0 when it never leaves the band after start. The reference is the value at stop, the instant a decision is
+    taken, so a signal still moving there reads as settled only as far as it has moved.
+    """
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.shape != volts.shape or len(time) < 2:
+        raise ValueError("time and voltage must be vectors of one length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start} to {stop} s lies outside the run")
+    if tolerance <= 0:
+        raise ValueError("the tolerance must be positive")
+    final = float(np.interp(stop, time, volts))
+    inside = (time > start) & (time < stop)
+    outside = inside & (np.abs(volts - final) > tolerance)
+    if not outside.any():
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    if last + 1 >= len(time):
+        return float(stop - start)
+    # where the waveform re-enters the band between the last sample outside and the next one
+    edge = final + np.sign(volts[last] - final) * tolerance
+    share = (volts[last] - edge) / (volts[last] - volts[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]) - start)
