@@ -4,7 +4,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/kotis_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(XSCHEM_CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists ladder ctrl test check monitor powerup clean
+.PHONY: all netlists ladder ctrl test check monitor powerup crossings clean
 TEMP ?= 85
 
 all: netlists ladder ctrl
@@ -32,14 +32,26 @@ build/syn/kotis_ctrl.spice: rtl/kotis_ctrl.sv syn/synth.ys syn/write_spice.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration is run even after one fails, and the target fails if any did
 check: test
-	signoff run signoff/kotis.toml
-	@echo "Pending rows (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=1; done; \
+	echo "Pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 # one whole-circuit scan at tt and a chosen die temperature: flags, scan time, current
 monitor: all
 	signoff sim signoff/kotis.toml scan --corner tt --at temp=$(TEMP)
+
+# each block's shortest bench at the crossings that CI does not run; the logs stay in build/crossings
+CROSSING_CORNERS := ss_cold ff_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
+CROSSING_BENCHES := sensor tgate ladder comparator powerup
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/kotis_crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+		grep -E "^(row|$$bench)" build/crossings/$$bench.$$corner.log; \
+	done; done
 
 # vref up with vdd off, at every corner
 powerup: all
