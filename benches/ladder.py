@@ -48,6 +48,15 @@ def settling(wave, windows, kinds):
     return found
 
 
+def pitch(levels):
+    """(pitch, worst step error in percent) from tap levels {tap: volts} at 0, 1, 15, 16, 127, 128, 254 and 255."""
+    mean = (levels[255] - levels[0]) / 255
+    if mean <= 0:
+        raise ValueError("the ladder does not rise from tap 0 to tap 255")
+    steps = [levels[tap + 1] - levels[tap] for tap in (0, 15, 127, 254)]
+    return mean, max(abs(step - mean) for step in steps) / mean * 100
+
+
 def main():
     settings = trim.corner()
     folder = Path(trim.os.environ["SIGNOFF_DIR"]) / "ladder"
@@ -61,12 +70,11 @@ def main():
     wave = read_wrdata(folder / "steps.txt", ["vtap", "vsense"])
 
     levels = {tap: figure(figures, f"tap{tap}_v") for tap in (0, 1, 15, 16, 127, 128, 254, 255)}
-    pitch = (levels[255] - levels[0]) / 255
-    steps = [levels[1] - levels[0], levels[16] - levels[15], levels[128] - levels[127], levels[255] - levels[254]]
+    mean, error = pitch(levels)
     print(f"tap0_v = {levels[0]:.5f}")
     print(f"tap255_v = {levels[255]:.5f}")
-    print(f"pitch_mv = {pitch * 1e3:.4f}")
-    print(f"pitch_error_pct = {max(abs(step - pitch) for step in steps) / pitch * 100:.3f}")
+    print(f"pitch_mv = {mean * 1e3:.4f}")
+    print(f"pitch_error_pct = {error:.3f}")
     for name, value in settling(wave, windows, kinds).items():
         print(f"{name} = {value:.1f}")
     print(f"steps_cpu_s = {cpu:.1f}")

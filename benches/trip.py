@@ -5,13 +5,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from kotis import rtl, trim  # noqa: E402
+from kotis.design import LOW_THRESHOLDS_C  # noqa: E402
 from kotis.search import bisect_crossing  # noqa: E402
 from kotis.waves import SimulationError  # noqa: E402
 
 RESOLUTION_C = 0.2  # each trip point lies within 0.1 C of the returned midpoint
 AIM_C = 0.2          # half-width of the first bracket around the static estimate
 NEIGHBOUR_AIM_C = 0.1  # the same at a neighbouring code, where the static shift is added to a replayed trip
-LOW_THRESHOLDS = (60, 70, 80)
 
 
 def trip_points(replayer, table, vdd, trim_code, fold_trim, thresholds, reference=None):
@@ -61,13 +61,13 @@ def main():
     next_code = code + 1 if code < 127 else code - 1
     next_fold = fold_code + 1 if fold_code < 7 else fold_code - 1
     more_trim = trip_points(replayer, table, settings["vdd"], next_code, fold_code, thresholds, trips)
-    more_fold = trip_points(replayer, table, settings["vdd"], code, next_fold, LOW_THRESHOLDS, trips)
+    more_fold = trip_points(replayer, table, settings["vdd"], code, next_fold, LOW_THRESHOLDS_C, trips)
     trips, more_trim, more_fold = ({key: value[0] for key, value in found.items()}
                                    for found in (trips, more_trim, more_fold))
 
     error = max(abs(trips[threshold] - threshold) for threshold in thresholds)
     steps = [abs(more_trim[threshold] - trips[threshold]) for threshold in thresholds]
-    steps += [abs(more_fold[threshold] - trips[threshold]) for threshold in LOW_THRESHOLDS]
+    steps += [abs(more_fold[threshold] - trips[threshold]) for threshold in LOW_THRESHOLDS_C]
     print(f"trim_code = {code}")
     print(f"fold_trim_code = {fold_code}")
     print(f"trim_saturated = {int(saturated)}")

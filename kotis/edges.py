@@ -1,5 +1,7 @@
 import numpy as np
 
+from .design import LOGIC_HIGH, LOGIC_LOW
+
 
 def crossing(time, volts, level, rising=True, after=0.0):
     """First time after `after` at which volts crosses level in the given direction, linearly interpolated."""
@@ -27,9 +29,9 @@ def mean(time, values, start, stop):
 def level(time, volts, at, supply):
     """Logic value of a node at a time: 1 above 70% of supply, 0 below 30%; anything between raises."""
     value = float(np.interp(at, time, volts))
-    if value > 0.7 * supply:
+    if value > LOGIC_HIGH * supply:
         return 1
-    if value < 0.3 * supply:
+    if value < LOGIC_LOW * supply:
         return 0
     raise ValueError(f"{value:.3f} V at {at * 1e9:.1f} ns is no logic level on a {supply} V supply")
 

@@ -1,4 +1,5 @@
-THRESHOLDS_C = (60, 70, 80, 90, 100, 110)  # flag[0] .. flag[5]
+from .design import THRESHOLDS_C
+
 GUARD_C = 3.0  # the trip accuracy; a flag this close to its threshold is not judged
 
 

@@ -4,8 +4,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from .design import THRESHOLDS_C
+
 RTL = "rtl/kotis_ctrl.sv"
-FLAG_THRESHOLDS = (60, 70, 80, 90, 100, 110)  # flag[0] to flag[5]
 CAL_MODES = {"high": 1, "low": 2}
 TRIMS = range(128)
 FOLD_TRIMS = range(-8, 8)
@@ -179,8 +180,8 @@ def parse_trace(lines):
         raised = [bit for bit in range(SLOTS) if flags[after][5 - bit] == "1"]
         if len(raised) != 1:
             raise RtlError(f"flags {flags[after]} after a scan with one hot slot")
-        thresholds.append(FLAG_THRESHOLDS[raised[0]])
-    if sorted(thresholds) != sorted(FLAG_THRESHOLDS):
+        thresholds.append(THRESHOLDS_C[raised[0]])
+    if sorted(thresholds) != sorted(THRESHOLDS_C):
         raise RtlError(f"slot thresholds {thresholds} do not cover every flag")
 
     return SlotTiming(

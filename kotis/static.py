@@ -1,8 +1,7 @@
 import numpy as np
 
+from .design import CALIBRATION_C
 from .search import first_true
-
-CALIBRATION_C = 95.0
 
 
 def level(temperature, volts, celsius):

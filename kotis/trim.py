@@ -4,11 +4,9 @@ import os
 from pathlib import Path
 
 from . import decks, ngspice
+from .design import CALIBRATION_C, LOGIC_HIGH, LOGIC_LOW, PITCH_V
 from .search import first_true_near, line_root
 from .waves import SimulationError, figure
-
-CALIBRATION_C = 95.0
-PITCH_V = 0.002  # ladder pitch, used only to aim the first replay
 
 
 class Replayer:
@@ -30,9 +28,9 @@ class Replayer:
         figures, _, cpu = ngspice.run(deck, self.folder, name)
         self.timer.add(cpu)
         volts = figure(figures, "decision_v")
-        if volts > 0.7 * vdd:
+        if volts > LOGIC_HIGH * vdd:
             return 1
-        if volts < 0.3 * vdd:
+        if volts < LOGIC_LOW * vdd:
             return 0
         raise SimulationError(f"{name}: the decision is {volts:.3f} V, no logic level")
 

@@ -1,18 +1,13 @@
-"""Prints the controller's base addresses from the sensor bench's sweeps at the typical corner.
-
-Usage: python3 tools/base_addresses.py RUN_FOLDER  (the folder of `signoff sim signoff/kotis.toml sensor --corner tt`)
-"""
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kotis.design import CALIBRATION_C, LOW_THRESHOLDS_C, PITCH_V, TAP0_V, THRESHOLDS_C  # noqa: E402
 from kotis.waves import read_wrdata  # noqa: E402
 
-TAP0_V, PITCH_V = 0.420, 0.002
-CAL_C = 95.0
-THRESHOLDS = {"released": (90, 100, 110), "asserted": (60, 70, 80)}
+THRESHOLDS = {"released": tuple(sorted(set(THRESHOLDS_C) - set(LOW_THRESHOLDS_C))), "asserted": LOW_THRESHOLDS_C}
 
 
 def bases(temperature, volts, thresholds):
@@ -22,10 +17,10 @@ def bases(temperature, volts, thresholds):
     sensor; each offset from it is rounded half a pitch down to centre that error.
     """
     level = lambda celsius: float(np.interp(celsius, temperature, volts))
-    calibration = int(round((level(CAL_C) - TAP0_V) / PITCH_V))
+    calibration = int(round((level(CALIBRATION_C) - TAP0_V) / PITCH_V))
     found = {}
     for celsius in thresholds:
-        offset = (level(celsius) - level(CAL_C)) / PITCH_V
+        offset = (level(celsius) - level(CALIBRATION_C)) / PITCH_V
         found[celsius] = calibration + int(round(offset - 0.5))
     return calibration, found
 
