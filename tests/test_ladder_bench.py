@@ -43,9 +43,9 @@ def test_slot_sequence_steps_down_in_plain_slots_and_up_in_fold_slots():
 
 
 def test_settling_sorts_by_slot_kind_and_keeps_the_first_slot_apart():
-    wave = {"x": TIME, "vtap": steps([40e-9, 10e-9, 20e-9, 5e-9]), "vsense": steps([30e-9, 5e-9, 8e-9, 12e-9])}
+    wave = {"x": TIME, "vtap": steps([30e-9, 10e-9, 20e-9, 5e-9]), "vsense": steps([25e-9, 5e-9, 8e-9, 12e-9])}
     found = ladder.settling(wave, WINDOWS, KINDS)
-    assert found["startup_settle_ns"] == pytest.approx(settle(40e-9), rel=0.02)
+    assert found["startup_settle_ns"] == pytest.approx(settle(30e-9), rel=0.02)
     assert found["tap_settle_fold_ns"] == pytest.approx(settle(20e-9), rel=0.02)
     assert found["tap_settle_plain_ns"] == pytest.approx(settle(10e-9), rel=0.02)
     assert found["sense_settle_fold_ns"] == pytest.approx(settle(8e-9), rel=0.02)
