@@ -1,13 +1,15 @@
-# KOTIS build: netlists from xschem, the ladder, the synthesised controller, tests and sign-off
+# KOTIS build: netlists from xschem, the ladder, the synthesised controller, the drawn sensor core, tests and sign-off
 PYTHON ?= python3
+# a Python with the klayout module, for the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/kotis_*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(XSCHEM_CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists ladder ctrl test check monitor powerup clean
+.PHONY: all netlists ladder ctrl layout picture test check monitor powerup clean
 TEMP ?= 85
 
-all: netlists ladder ctrl
+all: netlists ladder ctrl layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +30,15 @@ build/syn/kotis_ctrl.spice: rtl/kotis_ctrl.sv syn/synth.ys syn/write_spice.py
 	@mkdir -p build/syn
 	TMPDIR=/tmp yosys -q -l build/syn/yosys.log -s syn/synth.ys
 	$(PYTHON) syn/write_spice.py build/syn/kotis_ctrl.v > $@
+
+layout: build/layout/kotis_sensor.gds
+
+build/layout/kotis_sensor.gds: layout/kotis_sensor.py
+	$(LAYOUT_PYTHON) layout/kotis_sensor.py $@
+
+# the committed picture of the drawn core, remade by hand after a layout change
+picture: build/layout/kotis_sensor.gds layout/render.py
+	$(LAYOUT_PYTHON) layout/render.py build/layout/kotis_sensor.gds doc/kotis_sensor_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -31,10 +31,6 @@ C {lab_pin.sym} 260 -50 0 0 {name=l9 lab=node}
 C {lab_pin.sym} 220 -20 0 0 {name=l10 lab=gate1}
 C {lab_pin.sym} 260 10 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 260 -20 0 0 {name=l12 lab=vss}
-T {M2 gate and the node wire} 340 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 -20 0 0 {name=CNODE model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 360 -50 0 0 {name=l13 lab=node}
-C {lab_pin.sym} 360 10 0 0 {name=l14 lab=vss}
 T {AMPLIFIER} 600 -420 0 0 0.3 0.3 {}
 T {Header: under 0.5% of R_D at ss, -20 C} 620 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -320 0 0 {name=MEN l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -56,10 +52,6 @@ T {R_S, 7 units: degeneration} 740 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 760 -160 0 0 {name=RS[6:0] w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -190 0 0 {name=l25 lab=src,rs[5:0]}
 C {lab_pin.sym} 760 -130 0 0 {name=l26 lab=rs[5:0],vss}
-T {Output wire to the preamp} 860 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 -160 0 0 {name=COUT model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 880 -190 0 0 {name=l27 lab=vsense}
-C {lab_pin.sym} 880 -130 0 0 {name=l28 lab=vss}
 T {CONTROL ON VREF} 1000 -420 0 0 0.3 0.3 {}
 T {Inverters on vref, so no switch follows vdd; inputs come from vdd logic} 1000 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -320 0 0 {name=MENP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

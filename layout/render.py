@@ -1,0 +1,15 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.save_image(png, 1400, 760)

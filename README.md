@@ -61,6 +61,18 @@ The ladder settling row and the rows that are not built yet (the model, the logi
 flow) stand on the pending list, with the drawn sensor core, the planted faults and the datasheet. Trip accuracy
 comes from slot replays with the preamp as the ladder's load, so it includes the unsettled part of a tap.
 
+## Drawn sensor core
+
+The sensor core (`kotis_sensor`) is drawn by `layout/kotis_sensor.py` on the kit's PCells and signed off on its own
+by `signoff/kotis_sensor.toml` (kind analog: DRC, LVS, extraction and the low-segment sensitivity on the extracted
+netlist). The main configuration simulates its extraction in every bench. R_A with R_FOLD (bottom left) and R_D with
+R_S (bottom right) are interdigitated unit arrays with two dummies at each end, M1 and M2 sit side by side between
+their dummies, and the fold switch, the enable header and the three inverters on vref are in two wells at the top.
+
+![Drawn sensor core](doc/kotis_sensor_layout.png)
+
+The picture is made by `make picture` (`layout/render.py`) from the GDS that `make layout` writes.
+
 ## Ports
 
 | Port | Direction | Supply | Function |
@@ -89,6 +101,7 @@ The trim is found at 95 C and vdd 1.2 V: `trim` is searched with `cal = 01` for 
 | `spice/` | `kotis_ladder` (typed out by `gen_ladder.py`, committed beside it), `kotis_comparator`, the top `kotis` |
 | `rtl/kotis_ctrl.sv` | the scan and fold controller |
 | `syn/` | Yosys script and the writer of the synthesised controller as a SPICE netlist of kit cells |
+| `layout/` | the drawing script of the sensor core and the script that renders its picture |
 | `benches/` | ngspice decks (`sensor`, `offset`, `ladder`) and command benches (`trip`, `scan`) |
 | `kotis/` | the measurement library of the benches (parsing, bisection, slopes, flag judging, deck writing) |
 | `tests/` | pytest tests of the measurement library, the ladder script and the controller's tap table |
