@@ -6,20 +6,20 @@ XRref vref_source vref 0 rppd w=5e-6 l=2e-6 b=0 m=1
 Vdd vdd 0 {vdd}
 
 * CONTROLS
+* en and fold are static in a sweep, so a resistor from each source stands in for its driver
 .param fold_on=1
-Ven en_n 0 0
-Vfold fold_n 0 {(1-fold_on)*vdd}
-Xen en en_n vdd 0 sg13g2_inv_1
-Xfold fold fold_n vdd 0 sg13g2_inv_1
+Ven en_source 0 {vdd}
+Vfold fold_source 0 {fold_on*vdd}
+XRen en_source en 0 rppd w=0.5e-6 l=20e-6 b=0 m=1
+XRfold fold_source fold 0 rppd w=0.5e-6 l=20e-6 b=0 m=1
 
 * SENSOR
 Xsensor vref 0 en fold vsense kotis_sensor
 
 * LOAD
-* the preamp's input stage, biased as in the monitor with the other input on a mid-window tap
-Vtap tap_source 0 0.65
-XRtap tap_source tap 0 rppd w=0.5e-6 l=100e-6 b=0 m=1
-Xpreamp vdd 0 vref en tap vsense outp outn kotis_preamp
+* The preamp's input is a gate and draws no current in a sweep, so its capacitance stands for it. The bench then
+* holds the drawn core alone, and both configurations read its extraction.
+XCload vsense 0 cparasitic C=90f
 
 .control
 alterparam fold_on=1

@@ -92,6 +92,61 @@ Findings
      - ``sensitivity_low_local`` and ``sensitivity_high_local``, project rows at every corner, and
        ``tests/test_measure.py``
 
+   * - R3.1
+     - A tap took 333 ns at ss_cold to settle to 0.3 mV with the preamp as its load, against the 187 ns
+       that a four-cycle slot left before its strobe.
+     - serious
+     - Every slot got one more cycle (plain 5, fold 6, 41 cycles from en to valid). The budget is three
+       quarters of the time from the select edge to the strobe, for the largest step of each slot kind
+       (40 mV plain, 70 mV with the fold), and the preamp's input pair shrank to what the offset needs.
+     - ``ladder_settling`` and ``ladder_settling_fold`` (ladder bench, the analog path through a scan's
+       own steps at every corner)
+   * - R3.2
+     - After a fold step vsense needed 247 ns of the 249.5 ns of its slot at tt, and each tap step
+       kicked vsense by 5 to 7.5 mV through the preamp's tail.
+     - serious
+     - Fold slots of six cycles. The sensor's divider runs at half its impedance and M2 shrank to 17 um2,
+       so its gate pole is fast; the preamp's pair is smaller.
+     - ``fold_settling`` (at the corner and at 110 C) and ``sense_settling``, project rows on the ladder
+       bench with the preamp and StrongARM as load
+   * - R3.3
+     - The StrongARM kicked both inputs by 20 to 47 mV at each strobe, and 1.2 to 1.9 mV was left when
+       the next slot began; the slot replays started from a settled slot.
+     - serious
+     - ISOLATION_FIX Every slot replay starts with the previous slot's strobe.
+     - ``kick_residue`` (comparator bench); ``trip_accuracy`` (replays from the previous strobe)
+   * - R3.4
+     - At ff, 110 C, 1.08 V the preamp's gain fell to 3.5 at 0.71 V, and a sample's offset moved by
+       3 mV between 0.60 and 0.71 V.
+     - serious
+     - GAIN_FIX
+     - ``preamp_gain`` at every corner and ``preamp_gain_low_supply`` at ff_hot with vdd 1.08 V
+       (comparator bench)
+   * - R3.5
+     - The clean-clone sign-off took 207 to 240 CPU minutes, 18 whole-circuit runs of 530 to 680 CPU s
+       with the controller in transistors, past CI's two hours on two cores.
+     - serious
+     - COSIM_FIX
+     - the cost table in the design notes, from a clean-clone run
+   * - R3.6
+     - With the controller co-simulated, no row would read a run with it in transistors.
+     - moderate
+     - A power bench keeps one whole-circuit run per corner with the controller as kit cells in
+       transistors.
+     - ``supply_current`` (tt), ``power_function`` and ``power_scan_time`` at every corner
+   * - R3.7
+     - vsense settled 596 ns after pwr_en at tt against a first strobe at 750 ns, and no replay started
+       from power-down.
+     - moderate
+     - The setup of eight cycles now leaves 13 periods (812.5 ns) from pwr_en to the first strobe, and
+       the ladder bench starts its scan from power-down.
+     - ``startup_settling`` (both inputs within 0.3 mV in three quarters of that time, every corner)
+   * - R3.8
+     - After the 95 C trim each 1% of vref moves every trip point by 0.8 to 1.0 C.
+     - moderate
+     - The datasheet states the trip shift per 1% of vref.
+     - the datasheet, not written yet (on the pending list)
+
 Handled differently from the specification
 ------------------------------------------
 
