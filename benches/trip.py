@@ -11,22 +11,17 @@ from kotis.waves import SimulationError  # noqa: E402
 
 RESOLUTION_C = 0.2  # each trip point lies within 0.1 C of the returned midpoint
 AIM_C = 0.2          # half-width of the first bracket around the static estimate
-NEIGHBOUR_AIM_C = 0.1  # the same at a neighbouring code, where the static shift is added to a replayed trip
 
 
-def trip_points(replayer, table, vdd, trim_code, fold_trim, thresholds, reference=None):
+def trip_points(replayer, table, vdd, trim_code, fold_trim):
     """Trip temperature of each slot at these codes, each decision replaying the slot after its predecessor.
 
-    A static temperature sweep of the path aims the first bracket and the replays alone decide; the bracket moves
-    until they agree with it. With reference, the trips and static estimates at other codes, the aim is the
-    reference trip moved by the static shift, which carries the comparator's own offset over.
-    Returns {threshold: (trip, static estimate)}.
+    Operating points of the static path aim the first bracket and the replays alone decide; the bracket moves
+    until they agree with it. Returns {threshold: (trip, static estimate)}.
     """
     order = table.timing.thresholds
     found = {}
     for index, threshold in enumerate(order):
-        if threshold not in thresholds:
-            continue
         before = order[index - 1]  # slot 0 follows the last slot of the previous scan
         previous = table.slot(before, trim_code, fold_trim)
         slot = table.slot(threshold, trim_code, fold_trim)
@@ -36,15 +31,29 @@ def trip_points(replayer, table, vdd, trim_code, fold_trim, thresholds, referenc
             return replayer.decide(celsius, vdd, previous, slot, cycles)
 
         estimate = replayer.crossing(vdd, *slot, threshold)
-        width = AIM_C
-        aim = estimate
-        if estimate is None:
-            aim, width = threshold, 3.0
-        elif reference and reference[threshold][1] is not None:
-            aim = reference[threshold][0] + estimate - reference[threshold][1]
-            width = NEIGHBOUR_AIM_C
+        aim, width = (threshold, 3.0) if estimate is None else (estimate, AIM_C)
         found[threshold] = (bisect_crossing(hot, aim - width, aim + width, RESOLUTION_C), estimate)
     return found
+
+
+def trim_steps(replayer, table, vdd, trips, trim_code, fold_trim):
+    """Shift of each trip point for one more LSB of trim, and of fold_trim for the low thresholds.
+
+    One LSB moves a tap by one pitch and leaves the slot's dynamics alone, so the shift is taken from operating
+    points of the static path at both codes, each estimate made at the same two temperatures.
+    """
+    next_trim = trim_code + 1 if trim_code < 127 else trim_code - 1
+    next_fold = fold_trim + 1 if fold_trim < 7 else fold_trim - 1
+    moves = (((next_trim, fold_trim), table.timing.thresholds), ((trim_code, next_fold), LOW_THRESHOLDS_C))
+    steps = []
+    for codes, thresholds in moves:
+        for threshold in thresholds:
+            estimate = trips[threshold][1]
+            moved = replayer.crossing(vdd, *table.slot(threshold, *codes), threshold)
+            if estimate is None or moved is None:
+                raise SimulationError(f"no static crossing near {threshold} C to measure the trim step")
+            steps.append(abs(moved - estimate))
+    return steps
 
 
 def main():
@@ -55,19 +64,12 @@ def main():
     started = time.monotonic()
 
     code, fold_code, saturated = trim.search(replayer, table, settings["vdd_nominal"])
-    thresholds = tuple(table.timing.thresholds)
-    trips = trip_points(replayer, table, settings["vdd"], code, fold_code, thresholds)
-    # the neighbouring code inside each field
-    next_code = code + 1 if code < 127 else code - 1
-    next_fold = fold_code + 1 if fold_code < 7 else fold_code - 1
-    more_trim = trip_points(replayer, table, settings["vdd"], next_code, fold_code, thresholds, trips)
-    more_fold = trip_points(replayer, table, settings["vdd"], code, next_fold, LOW_THRESHOLDS_C, trips)
-    trips, more_trim, more_fold = ({key: value[0] for key, value in found.items()}
-                                   for found in (trips, more_trim, more_fold))
+    thresholds = table.timing.thresholds
+    found = trip_points(replayer, table, settings["vdd"], code, fold_code)
+    steps = trim_steps(replayer, table, settings["vdd"], found, code, fold_code)
+    trips = {threshold: trip for threshold, (trip, _) in found.items()}
 
     error = max(abs(trips[threshold] - threshold) for threshold in thresholds)
-    steps = [abs(more_trim[threshold] - trips[threshold]) for threshold in thresholds]
-    steps += [abs(more_fold[threshold] - trips[threshold]) for threshold in LOW_THRESHOLDS_C]
     print(f"trim_code = {code}")
     print(f"fold_trim_code = {fold_code}")
     print(f"trim_saturated = {int(saturated)}")
