@@ -13,7 +13,11 @@ vss vss 0 0
 * en stays high for the whole run, so a resistor from the source stands in for its driver.
 ven en_source 0 {vdd}
 xen en_source en vss rppd w=0.5e-6 l=20e-6 m=1 b=0
-vstrobe strobe_source 0 pulse(0 {vdd} {first} 0.5n 0.5n 30.75n {period})
+* A pulse straight on the buffer's gate stopped runs with a time step too small, so it drives the
+* buffer through a source impedance.
+vstrobe strobe_pulse 0 pulse(0 {vdd} {first} 0.5n 0.5n 30.75n {period})
+xstrobe_source strobe_pulse strobe_source vss rppd w=1e-6 l=4e-6 m=1 b=0
+xwire_strobe_source strobe_source vss cparasitic c=100f
 xstrobe strobe strobe_source vdd vss sg13g2_buf_1
 xwire_strobe strobe vss cparasitic c=5f
 

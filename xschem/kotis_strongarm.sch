@@ -11,13 +11,13 @@ C {ipin.sym} -200 -280 0 0 {name=p4 lab=inp}
 C {ipin.sym} -200 -240 0 0 {name=p5 lab=inn}
 C {opin.sym} -200 -200 0 0 {name=p6 lab=outp}
 C {opin.sym} -200 -160 0 0 {name=p7 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MINP l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MINP l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=dn}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=common}
 C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
-T {2 um2: 3.9 mV over the preamp gain} 140 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=MINN l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5 um2, little channel charge to kick the preamp} 140 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=MINN l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -430 0 1 {name=l5 lab=dp}
 C {lab_pin.sym} 500 -400 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 540 -370 0 1 {name=l7 lab=common}
