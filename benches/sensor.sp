@@ -19,7 +19,7 @@ Xsensor vref 0 en fold vsense kotis_sensor
 * LOAD
 * The preamp's input is a gate and draws no current in a sweep, so its capacitance stands for it. The bench then
 * holds the drawn core alone, and both configurations read its extraction.
-XCload vsense 0 cparasitic C=90f
+XCload vsense 0 cparasitic C=47f
 
 .control
 alterparam fold_on=1
