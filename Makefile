@@ -22,11 +22,14 @@ ladder: spice/kotis_ladder.spice
 spice/kotis_ladder.spice: spice/gen_ladder.py
 	$(PYTHON) spice/gen_ladder.py > $@
 
-ctrl: build/syn/kotis_ctrl.spice
+# the gate netlist is co-simulated in Icarus, and its SPICE form runs in transistors
+ctrl: build/syn/kotis_ctrl.v build/syn/kotis_ctrl.spice
 
-build/syn/kotis_ctrl.spice: rtl/kotis_ctrl.sv syn/synth.ys syn/write_spice.py
+build/syn/kotis_ctrl.v: rtl/kotis_ctrl.sv syn/synth.ys
 	@mkdir -p build/syn
 	TMPDIR=/tmp yosys -q -l build/syn/yosys.log -s syn/synth.ys
+
+build/syn/kotis_ctrl.spice: build/syn/kotis_ctrl.v syn/write_spice.py
 	$(PYTHON) syn/write_spice.py build/syn/kotis_ctrl.v > $@
 
 test: all
@@ -37,7 +40,7 @@ check: test
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 
-# one whole-circuit scan at tt and a chosen die temperature: flags, scan time, current
+# one whole-circuit scan at tt and a chosen die temperature, controller co-simulated: flags, scan time
 monitor: all
 	signoff sim signoff/kotis.toml scan --corner tt --at temp=$(TEMP)
 

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+from . import cosim
+
 PERIOD = 62.5e-9  # 16 MHz bench clock
 EDGE = 1e-9       # source edge ahead of the kit buffers, which make the real edge
 FIRST_EDGE = 20e-9
@@ -101,22 +103,12 @@ def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles)
     return "\n".join(lines) + "\n"
 
 
-def whole_circuit(header, netlist, control, timing, temperature, vdd, vref, trim, fold_trim, cal=0, scans=1):
-    """The monitor with its controller as kit cells: reset, then en at a falling clock edge, then scans.
-
-    timing is the controller's slot timing (kotis.rtl.SlotTiming); the run stops one cycle after valid.
-
-    Writes whole.txt with time, v(en), v(valid), i(Vvref_source), i(Vvdd_source) and the six flags.
-    Returns (deck, time of en's edge at the source, time the run stops).
-    """
+def _whole_stimulus(vdd, enable, cal, trim, fold_trim):
+    """The bench's clock and logic inputs with real edges: reset, then en at a falling clock edge."""
     high = vdd
-    enable = FIRST_EDGE + PERIOD + PERIOD / 2
-    stop = enable + (timing.valid_cycle + (scans - 1) * timing.scan_cycles + 1) * PERIOD
-    lines = ["* KOTIS whole circuit", *includes(header, netlist), f".include {control}", f".temp {temperature}",
-             *supplies(vref, vdd)]
     clock_source = f"PULSE(0 {high} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
     clock_wire, clock_lines = source_impedance("clk_source")
-    lines += [f"Vclk_source clk_source 0 {clock_source}", *clock_lines, f"Xdrive_clk clk {clock_wire} vdrv 0 sg13g2_buf_2"]
+    lines = [f"Vclk_source clk_source 0 {clock_source}", *clock_lines, f"Xdrive_clk clk {clock_wire} vdrv 0 sg13g2_buf_2"]
     lines += driver("rst_n", [(0, 0), (FIRST_EDGE + PERIOD / 2, high)])
     lines += driver("en", [(0, 0), (enable, high)])
     for bit in range(2):
@@ -125,21 +117,90 @@ def whole_circuit(header, netlist, control, timing, temperature, vdd, vref, trim
         lines += driver(f"trim{bit}", [(0, high * ((trim >> bit) & 1))])
     for bit in range(4):
         lines += driver(f"fold_trim{bit}", [(0, high * ((fold_trim >> bit) & 1))])
+    return lines
+
+
+def _whole_run(flags, stop):
+    """Output loads, the saved vectors and the transient, which writes whole.txt."""
+    return ["* loads: one kit input on each output",
+            *[f"Xload_{index} load_{index} {net} vdrv 0 sg13g2_inv_1" for index, net in enumerate(flags + ["valid", "hot"])],
+            f".save v(en) v(valid) i(Vvref_source) i(Vvdd_source) {' '.join(f'v({net})' for net in flags)}",
+            "* flags are judged 5 C or more from a threshold, about 16 mV, so a coarser tolerance serves",
+            "* a larger trtol stops with a time step too small on vref as the analog blocks power up",
+            ".option klu trtol=1 reltol=1e-3",
+            f".tran 2n {stop:.6e}",
+            ".control",
+            "run",
+            "wrdata whole.txt v(en) v(valid) i(Vvref_source) i(Vvdd_source) " + " ".join(f"v({net})" for net in flags),
+            ".endc",
+            ".end"]
+
+
+def _whole_times(timing, scans):
+    enable = FIRST_EDGE + PERIOD + PERIOD / 2
+    return enable, enable + (timing.valid_cycle + (scans - 1) * timing.scan_cycles + 1) * PERIOD
+
+
+def whole_circuit(header, netlist, timing, temperature, vdd, vref, trim, fold_trim, cal=0, scans=1):
+    """The monitor with its controller as kit cells in transistors, taken from the netlist.
+
+    timing is the controller's slot timing (kotis.rtl.SlotTiming); the run stops one cycle after valid.
+
+    Writes whole.txt with time, v(en), v(valid), i(Vvref_source), i(Vvdd_source) and the six flags.
+    Returns (deck, time of en's edge at the source, time the run stops).
+    """
+    enable, stop = _whole_times(timing, scans)
+    lines = ["* KOTIS whole circuit", *includes(header, netlist), f".temp {temperature}", *supplies(vref, vdd),
+             *_whole_stimulus(vdd, enable, cal, trim, fold_trim)]
     flags = bus("flag", 6, plain=True)
     lines += [wrap(["Xkotis", "vref", "vdd", "0", "clk", "rst_n", "en", *bus("cal", 2, plain=True),
                     *bus("trim", 7, plain=True), *bus("fold_trim", 4, plain=True), *flags, "valid", "hot", "kotis"]),
-              "* loads: one kit input on each output",
-              *[f"Xload_{index} load_{index} {net} vdrv 0 sg13g2_inv_1" for index, net in enumerate(flags + ["valid", "hot"])],
-              f".save v(en) v(valid) i(Vvref_source) i(Vvdd_source) {' '.join(f'v({net})' for net in flags)}",
-              "* flags are judged 5 C or more from a threshold, about 16 mV, so a coarser tolerance serves",
-              "* a larger trtol stops with a time step too small on vref as the analog blocks power up",
-              ".option klu trtol=1 reltol=1e-3",
-              f".tran 2n {stop:.6e}",
-              ".control",
-              "run",
-              "wrdata whole.txt v(en) v(valid) i(Vvref_source) i(Vvdd_source) " + " ".join(f"v({net})" for net in flags),
-              ".endc",
-              ".end"]
+              *_whole_run(flags, stop)]
+    return "\n".join(lines) + "\n", enable, stop
+
+
+def _digital(bit):
+    return "d_" + bit.replace("[", "").replace("]", "")
+
+
+def cosimulated_circuit(header, netlist, image, ports, timing, temperature, vdd, vref, trim, fold_trim, cal=0, scans=1):
+    """The monitor with the analog blocks in transistors and the controller's gate netlist in Icarus (d_cosim).
+
+    image is the compiled netlist in the run folder and ports its [(name, direction, width)]. Each input pin of the
+    controller is read by an adc_bridge at vdd/2 and loaded by one kit input. Each output passes a dac_bridge, a
+    source impedance and a kit buffer on vdd, as the controller's own output cell would drive it.
+    Writes whole.txt as whole_circuit does; returns (deck, time of en's edge at the source, time the run stops).
+    """
+    enable, stop = _whole_times(timing, scans)
+    inputs, outputs = cosim.port_bits(ports, "input"), cosim.port_bits(ports, "output")
+    pins = {net: net for net in ("clk", "rst_n", "en", "decision", "pwr_en", "fold", "strobe", "valid", "hot")}
+    pins |= {f"{name}[{bit}]": f"{name}{bit}" for name, width in (("cal", 2), ("trim", 7), ("fold_trim", 4), ("flag", 6))
+             for bit in range(width)}
+    pins |= {f"{name}[{bit}]": f"{name}[{bit}]" for name in ("row", "col") for bit in range(16)}
+    if sorted(inputs + outputs) != sorted(pins):
+        raise ValueError(f"the controller's pins differ from the bench's: {sorted(set(inputs + outputs) ^ set(pins))}")
+
+    lines = ["* KOTIS whole circuit, controller co-simulated", *includes(header, netlist), f".temp {temperature}",
+             *supplies(vref, vdd), *_whole_stimulus(vdd, enable, cal, trim, fold_trim)]
+    lines += [wrap(["Xanalog", "vref", "vdd", "0", "pwr_en", "fold", *bus("row", 16), *bus("col", 16), "strobe",
+                    "decision", "kotis_analog"])]
+
+    lines += ["* CONTROLLER",
+              f'.model controller d_cosim simulation="ivlng" sim_args=["{image.name}"]',
+              wrap(["Acontroller", "[", *map(_digital, inputs), "]", "[", *map(_digital, outputs), "]", "controller"]),
+              f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g}",
+              f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g}"]
+    for index, bit in enumerate(inputs):
+        net = pins[bit]
+        lines += [f"Aread_{index} [{net}] [{_digital(bit)}] to_logic",
+                  f"Xinput_{index} input_{index} {net} vdd 0 sg13g2_inv_1"]
+    for index, bit in enumerate(outputs):
+        source = f"out_{index}"
+        wire, impedance = source_impedance(source)
+        lines += [f"Awrite_{index} [{_digital(bit)}] [{source}] to_analog", *impedance,
+                  f"Xoutput_{index} {pins[bit]} {wire} vdd 0 sg13g2_buf_1"]
+
+    lines += _whole_run(bus("flag", 6, plain=True), stop)
     return "\n".join(lines) + "\n", enable, stop
 
 

@@ -1,0 +1,35 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from kotis import decks, rtl
+
+TIMING = rtl.SlotTiming(thresholds=(90, 100, 110, 60, 70, 80), slot_cycles=(6, 5, 5, 6, 5, 5),
+                        strobe_cycles=(14, 19, 24, 30, 35, 40), power_cycle=1, valid_cycle=41, scan_cycles=33)
+
+
+def level(deck, net):
+    """The level that a bench driver holds on a logic input, from its PWL source."""
+    match = re.search(rf"(?m)^V{net}_source {net}_source 0 PWL\(0 (\S+)\)$", deck)
+    assert match, f"no driver for {net}"
+    return float(match[1])
+
+
+def test_trim_bits_reach_their_pins():
+    deck, _, _ = decks.whole_circuit(Path("h"), Path("c"), TIMING, 95, 1.2, 1.0, 70, -3 & 15)
+    assert [level(deck, f"trim{bit}") for bit in range(7)] == [0, 1.2, 1.2, 0, 0, 0, 1.2]  # 70 = 1000110
+    assert [level(deck, f"fold_trim{bit}") for bit in range(4)] == [1.2, 0, 1.2, 1.2]    # -3 = 1101
+
+
+def test_controller_comes_from_the_netlist():
+    deck, _, _ = decks.whole_circuit(Path("h"), Path("cells.spice"), TIMING, 95, 1.2, 1.0, 64, 0)
+    assert ".include cells.spice" in deck and "kotis_ctrl" not in deck
+    assert re.search(r"(?m)^Xkotis vref vdd 0 clk rst_n en cal1 cal0 ", deck)
+
+
+def test_two_scans_run_one_scan_period_longer():
+    _, enable, one = decks.whole_circuit(Path("h"), Path("c"), TIMING, 95, 1.2, 1.0, 64, 0)
+    _, _, two = decks.whole_circuit(Path("h"), Path("c"), TIMING, 95, 1.2, 1.0, 64, 0, scans=2)
+    assert one - enable == pytest.approx(42 * decks.PERIOD)
+    assert two - one == pytest.approx(33 * decks.PERIOD)
