@@ -41,7 +41,7 @@ def ports(text, module):
 
 
 def port_bits(ports_found, direction):
-    """The bits of every port of one direction, in the order that d_cosim takes them: ports as declared, each
+    """The bits of every port of one direction in the order that d_cosim takes them, ports as declared and each
     highest bit first."""
     bits = []
     for name, way, width in ports_found:
@@ -64,8 +64,8 @@ def kit_files():
 def compile_image(netlist, module, folder):
     """Compiles the gate netlist with the kit's cell models into folder/ctl.vvp for d_cosim; returns its path.
 
-    Icarus ignores specify blocks unless asked, which is wanted here: it cannot take some of the kit's paths, and
-    their delays are zero anyway. It still prints a 'sorry' for each such path.
+    The specify blocks are left out, which is Icarus's default, because Icarus cannot take some of the kit's paths.
+    Their delays are zero in any case. Icarus still prints a 'sorry' for each such path and exits with 0.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
