@@ -6,19 +6,19 @@ KOTIS comparator: preamp gain and balance over the common mode, kickback, decisi
 
 * SUPPLIES
 * The copy that measures the gain has rails of its own, so that its current can be read alone.
-vdd vdd 0 {vdd}
-vref vref 0 {vref}
-vss vss 0 0
-vdd_meter vdd_meter 0 {vdd}
-vref_meter vref_meter 0 {vref}
+Vvdd vdd 0 {vdd}
+Vvref vref 0 {vref}
+Vvss vss 0 0
+Vvdd_meter vdd_meter 0 {vdd}
+Vvref_meter vref_meter 0 {vref}
 
 * ENABLE AND STROBE
 * The strobe is high for the last half cycle of a five-cycle slot. The pulse reaches the buffers
 * through a source impedance, because a pulse straight on a buffer's gate stopped runs with a time
 * step too small.
-ven en_source 0 {vdd}
+Ven_source en_source 0 {vdd}
 xen en_source en vss rppd w=0.5e-6 l=20e-6 m=1 b=0
-vstrobe strobe_pulse 0 pulse(0 {vdd} {first} 0.5n 0.5n {period/2 - 0.5n} {slot})
+Vstrobe_pulse strobe_pulse 0 pulse(0 {vdd} {first} 0.5n 0.5n {period/2 - 0.5n} {slot})
 xstrobe_source strobe_pulse strobe_source vss rppd w=1e-6 l=4e-6 m=1 b=0
 xwire_strobe_source strobe_source vss cparasitic c=100f
 xstrobe_gain strobe_gain strobe_source vdd vss sg13g2_buf_1
@@ -34,13 +34,13 @@ xwire_strobe_step strobe_step vss cparasitic c=5f
 * The DC sweep moves the common level and, at each level, the tap by 1 mV either way. The tap is
 * behind 60 kohm and the sensor behind 250 kohm. A zero-volt source in front of each input reads
 * its current for the input capacitance.
-vlevel level 0 0.6
-vdifference tap_gain level dc {difference} ac 0
-vsense_gain sense_gain level dc 0 ac 1
+Vlevel level 0 0.6
+Vtap_gain tap_gain level dc {difference} ac 0
+Vsense_gain sense_gain level dc 0 ac 1
 xtap_gain tap_gain tap_gain_probe vss rppd w=0.5e-6 l=115e-6 m=1 b=0
-vprobe_tap tap_gain_probe inp_gain 0
+Vtap_gain_probe tap_gain_probe inp_gain 0
 xsense_gain sense_gain sense_gain_probe vss rppd w=0.5e-6 l=480e-6 m=1 b=0
-vprobe_sense sense_gain_probe inn_gain 0
+Vsense_gain_probe sense_gain_probe inn_gain 0
 xgain vdd_meter vss vref_meter en strobe_gain inp_gain inn_gain hot_gain kotis_comparator
 xload_gain hot_gain vss cparasitic c=8f
 
@@ -49,8 +49,8 @@ xload_gain hot_gain vss cparasitic c=8f
 * and third strobes and 1 mV below it for the second, and moves 100 ns after a strobe rises, so
 * the residue 31 ns after the falling edge is read on still inputs.
 .param switch_up={first + 100n} switch_down={first + slot + 100n}
-vtap_low tap_low 0 {level_low}
-vsense_low sense_low 0 pwl(0 {level_low + difference} {switch_up - 0.5n} {level_low + difference}
+Vtap_low tap_low 0 {level_low}
+Vsense_low sense_low 0 pwl(0 {level_low + difference} {switch_up - 0.5n} {level_low + difference}
 + {switch_up + 0.5n} {level_low - difference} {switch_down - 0.5n} {level_low - difference}
 + {switch_down + 0.5n} {level_low + difference})
 xtap_low tap_low inp_low vss rppd w=0.5e-6 l=115e-6 m=1 b=0
@@ -60,8 +60,8 @@ xwire_inn_low inn_low vss cparasitic c=20f
 xlow vdd vss vref en strobe_low inp_low inn_low hot_low kotis_comparator
 xload_low hot_low vss cparasitic c=8f
 
-vtap_high tap_high 0 {level_high}
-vsense_high sense_high 0 pwl(0 {level_high + difference} {switch_up - 0.5n} {level_high + difference}
+Vtap_high tap_high 0 {level_high}
+Vsense_high sense_high 0 pwl(0 {level_high + difference} {switch_up - 0.5n} {level_high + difference}
 + {switch_up + 0.5n} {level_high - difference} {switch_down - 0.5n} {level_high - difference}
 + {switch_down + 0.5n} {level_high + difference})
 xtap_high tap_high inp_high vss rppd w=0.5e-6 l=115e-6 m=1 b=0
@@ -75,8 +75,8 @@ xload_high hot_high vss cparasitic c=8f
 * The tap rises by 40 mV as the first strobe falls, behind 240 kohm (string and two gates at
 * ss, -20 C), while the sensor holds mid-step.
 .param step_at={first + period/2}
-vtap_step tap_step 0 pwl(0 {0.56 - step/2} {step_at} {0.56 - step/2} {step_at + 1n} {0.56 + step/2})
-vsense_step sense_step 0 0.56
+Vtap_step tap_step 0 pwl(0 {0.56 - step/2} {step_at} {0.56 - step/2} {step_at + 1n} {0.56 + step/2})
+Vsense_step sense_step 0 0.56
 xtap_step tap_step inp_step vss rppd w=0.5e-6 l=460e-6 m=1 b=0
 xsense_step sense_step inn_step vss rppd w=0.5e-6 l=480e-6 m=1 b=0
 xwire_inp_step inp_step vss cparasitic c=20f
@@ -92,7 +92,7 @@ xload_step hot_step vss cparasitic c=8f
 
 * GAIN AND BALANCE
 * Seven levels span the tap window, and the difference runs fastest with three points a level.
-dc vdifference -$&difference $&difference $&difference vlevel $&level_low $&level_end $&level_step
+dc Vtap_gain -$&difference $&difference $&difference Vlevel $&level_low $&level_end $&level_step
 let output = v(xgain.pre_p) - v(xgain.pre_n)
 let levels = length(output) / 3
 let gain = vector(levels)
@@ -117,11 +117,11 @@ echo "offset_high_mv = $&offset_high_mv"
 * INPUT CAPACITANCE
 * Each input is driven in turn with the other held, both at 0.6 V.
 ac lin 1 1meg 1meg
-let cap_sense_ff = imag(i(vprobe_sense) / v(inn_gain)) / (2*pi*1e6) * 1e15
-alter vsense_gain acmag=0
-alter vdifference acmag=1
+let cap_sense_ff = imag(i(Vsense_gain_probe) / v(inn_gain)) / (2*pi*1e6) * 1e15
+alter Vsense_gain acmag=0
+alter Vtap_gain acmag=1
 ac lin 1 1meg 1meg
-let cap_tap_ff = imag(i(vprobe_tap) / v(inp_gain)) / (2*pi*1e6) * 1e15
+let cap_tap_ff = imag(i(Vtap_gain_probe) / v(inp_gain)) / (2*pi*1e6) * 1e15
 let input_cap_ff = max(ac1.cap_sense_ff, cap_tap_ff)
 echo "input_cap_ff = $&input_cap_ff"
 
@@ -129,7 +129,7 @@ echo "input_cap_ff = $&input_cap_ff"
 * Strobes rise at first, second and third. Each latch is read just before the next strobe and at
 * the end of the run.
 save v(strobe_low) v(hot_gain) v(hot_low) v(hot_high) v(hot_step) v(xhigh.pre_p)
-+ v(inp_low) v(inn_low) v(inp_high) v(inn_high) v(inp_step) v(inn_step) i(vdd_meter) i(vref_meter)
++ v(inp_low) v(inn_low) v(inp_high) v(inn_high) v(inp_step) v(inn_step) i(Vvdd_meter) i(Vvref_meter)
 tran 0.1n $&stop 0 0.5n
 let second = first + slot
 let third = first + 2*slot
@@ -225,7 +225,7 @@ echo "step_settle_ns = $&step_settle_ns"
 
 * CURRENT
 * The gain copy's rails, idle between strobes and over a whole slot with one strobe.
-let supply = -i(vdd_meter) - i(vref_meter)
+let supply = -i(Vvdd_meter) - i(Vvref_meter)
 let idle_from = second + 2*period
 let idle_to = third - 1n
 let slot_from = second - 1n

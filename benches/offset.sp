@@ -5,17 +5,17 @@ KOTIS comparator offset, slow differential ramp
 .param tstop={first + period*(2*half_span/step + 1)}
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vref vref 0 {vref}
-vss vss 0 0
+Vvdd vdd 0 {vdd}
+Vvref vref 0 {vref}
+Vvss vss 0 0
 
 * ENABLE AND STROBE
 * en stays high for the whole run, so a resistor from the source stands in for its driver.
-ven en_source 0 {vdd}
+Ven_source en_source 0 {vdd}
 xen en_source en vss rppd w=0.5e-6 l=20e-6 m=1 b=0
 * A pulse straight on the buffer's gate stopped runs with a time step too small, so it drives the
 * buffer through a source impedance.
-vstrobe strobe_pulse 0 pulse(0 {vdd} {first} 0.5n 0.5n 30.75n {period})
+Vstrobe_pulse strobe_pulse 0 pulse(0 {vdd} {first} 0.5n 0.5n 30.75n {period})
 xstrobe_source strobe_pulse strobe_source vss rppd w=1e-6 l=4e-6 m=1 b=0
 xwire_strobe_source strobe_source vss cparasitic c=100f
 xstrobe strobe strobe_source vdd vss sg13g2_buf_1
@@ -23,8 +23,8 @@ xwire_strobe strobe vss cparasitic c=5f
 
 * INPUTS
 * The difference rises by one step per strobe through center; inp stands for the ladder tap and inn for the sensor output.
-vinp ramp_p 0 pwl(0 {vcm + (center - half_span)/2} {tstop} {vcm + (center + half_span + step)/2})
-vinn ramp_n 0 pwl(0 {vcm - (center - half_span)/2} {tstop} {vcm - (center + half_span + step)/2})
+Vramp_p ramp_p 0 pwl(0 {vcm + (center - half_span)/2} {tstop} {vcm + (center + half_span + step)/2})
+Vramp_n ramp_n 0 pwl(0 {vcm - (center - half_span)/2} {tstop} {vcm - (center + half_span + step)/2})
 xtap ramp_p inp vss rppd w=0.5e-6 l=115e-6 m=1 b=0 $ 60 kohm
 xsensor ramp_n inn vss rppd w=0.5e-6 l=192e-6 m=1 b=0 $ 100 kohm
 xwire_inp inp vss cparasitic c=50f

@@ -5,8 +5,8 @@ KOTIS power-up: vref up while vdd is off
 
 * SUPPLIES
 * copy a holds vdd at 0 V, copy b leaves it floating on an off rail's leakage
-Vref_a vref_a 0 {vref}
-Vref_b vref_b 0 {vref}
+Vvref_a vref_a 0 {vref}
+Vvref_b vref_b 0 {vref}
 Vvdd_a vdd_a 0 0
 Rvdd_b vdd_b 0 1e6
 
@@ -22,10 +22,10 @@ Xb vref_b vdd_b 0 low low low low low low low low low low low low low low low lo
 
 .control
 op
-let vref_current_na = -i(Vref_a) * 1e9
+let vref_current_na = -i(Vvref_a) * 1e9
 let vdd_backfeed_na = i(Vvdd_a) * 1e9
 let floating_vdd_mv = v(vdd_b) * 1e3
-let floating_vref_current_na = -i(Vref_b) * 1e9
+let floating_vref_current_na = -i(Vvref_b) * 1e9
 echo "vref_current_na = $&vref_current_na"
 echo "vdd_backfeed_na = $&vdd_backfeed_na"
 echo "floating_vdd_mv = $&floating_vdd_mv"

@@ -1,15 +1,15 @@
 KOTIS sensor: both fold states swept in temperature
 
 * SUPPLIES
-Vref vref_source 0 {vref}
+Vvref_source vref_source 0 {vref}
 XRref vref_source vref 0 rppd w=5e-6 l=2e-6 b=0 m=1
-Vdd vdd 0 {vdd}
+Vvdd vdd 0 {vdd}
 
 * CONTROLS
 * en and fold are static in a sweep, so a resistor from each source stands in for its driver
 .param fold_on=1
-Ven en_source 0 {vdd}
-Vfold fold_source 0 {fold_on*vdd}
+Ven_source en_source 0 {vdd}
+Vfold_source fold_source 0 {fold_on*vdd}
 XRen en_source en 0 rppd w=0.5e-6 l=20e-6 b=0 m=1
 XRfold fold_source fold 0 rppd w=0.5e-6 l=20e-6 b=0 m=1
 
@@ -25,10 +25,10 @@ XCload vsense 0 cparasitic C=47f
 alterparam fold_on=1
 reset
 dc temp -20 120 1
-wrdata sensor_fold_asserted.txt v(vsense) i(Vref)
+wrdata sensor_fold_asserted.txt v(vsense) i(Vvref_source)
 alterparam fold_on=0
 reset
 dc temp -20 120 1
-wrdata sensor_fold_released.txt v(vsense) i(Vref)
+wrdata sensor_fold_released.txt v(vsense) i(Vvref_source)
 .endc
 .end

@@ -2,15 +2,15 @@ KOTIS sensor and ladder: static trip points after the 95 C trim
 .include ../spice/kotis_ladder.spice
 
 * SUPPLIES
-Vref vref_source 0 {vref}
+Vvref_source vref_source 0 {vref}
 XRref vref_source vref 0 rppd w=5e-6 l=2e-6 b=0 m=1
-Vdd vdd 0 {vdd}
+Vvdd vdd 0 {vdd}
 
 * CONTROLS
 * The selects stay open. No current flows through a switch in a static run, so each string node is its tap.
 .param fold_on=1
-Ven en_n 0 0
-Vfold fold_n 0 {(1-fold_on)*vdd}
+Ven_n en_n 0 0
+Vfold_n fold_n 0 {(1-fold_on)*vdd}
 Vopen open 0 0
 Xen en en_n vdd 0 sg13g2_inv_1
 Xfold fold fold_n vdd 0 sg13g2_inv_1

@@ -5,7 +5,7 @@ Vvdd vdd 0 {vdd}
 Vvref vref 0 {vref}
 
 * SELECT
-Vsel sel_source 0 {vdd}
+Vsel_source sel_source 0 {vdd}
 Xsel_b sel_b sel_source vdd 0 sg13g2_inv_1
 Xsel sel sel_b vdd 0 sg13g2_inv_1
 
