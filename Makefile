@@ -1,4 +1,3 @@
-# KOTIS build: netlists from xschem, the ladder, the synthesised controller, the drawn sensor core, tests and sign-off
 PYTHON ?= python3
 # a Python with the klayout module, for the kit's PCells
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

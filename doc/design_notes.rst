@@ -1,181 +1,209 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures name the run that made them.
+Each entry is a failure met while designing, with its cause, the fix and the figure that showed it. A figure
+names the run that made it. ``signoff sim`` runs are single benches at one corner on this machine; "scratch" marks
+a deck written by hand for the question at hand and not kept.
 
 Sensor
 ------
 
 M2 starved in the first sizing
-   The first hand sizing (R_A 200k, R_FOLD 80k, R_D 120k, R_S 56k, M1 0.5/12 um, M2 4/4 um) gave
-   1.5 mV/C in the low segment and 1.7 mV/C in the high one at tt (scratch ngspice sweep, tt, res typ).
-   The divider node sat at 0.21 to 0.36 V, barely above M2's threshold, so M2 ran in weak inversion
-   with little voltage across R_S and the stage was not degenerated. We fitted R_A, R_FOLD, R_D, R_S
-   and M1's width to the plan's targets (3.2 mV/C in each segment, 0.53 V in the low segment at
-   95 C, a 100 mV fold step) with a Nelder-Mead search over ngspice sweeps. That placed the node
-   near 0.39 V at 95 C.
+   The first hand sizing (R_A 200k, R_FOLD 80k, R_D 120k, R_S 56k, M1 0.5/12 um, M2 4/4 um) gave 1.5 mV/C in
+   the low segment and 1.7 mV/C in the high one at tt (scratch sweep). The divider node sat at 0.21 to 0.36 V,
+   so M2 ran in weak inversion with little voltage across R_S and the stage was not degenerated. We fitted the
+   resistors and M1 to the plan's targets (3.2 mV/C in each segment, 0.53 V in the low segment at 95 C, a 100 mV
+   fold step) with a Nelder-Mead search over ngspice sweeps, which placed the node near 0.39 V at 95 C.
 
 Fold resistor on the wrong side of the bypass
-   In the first fitting deck the bypass switch shorted the resistor that we had named R_A, so the
-   fitted "R_FOLD" of 309k was the resistor that stays in circuit. We found it when we redrew the
-   divider in unit resistors. The fix was to swap the unit counts (R_A 30 units, R_FOLD 6 units) and
-   fit the transistors again.
+   In the first fitting deck the bypass switch shorted the resistor that we had named R_A, so the fitted
+   "R_FOLD" of 309k was the resistor that stays in circuit. We found it when we redrew the divider in unit
+   resistors and swapped the unit counts (R_A 30 units, R_FOLD 6 units).
 
 Headroom at the cold end against the window floor
-   With M1 at 0.5/16 um, the smallest local slope of the low segment fell to 2.20 mV/C at ss with
-   wcs resistors, because R_D runs out of voltage at -20 C. With M1 at 0.5/17 um it rose to
-   2.50 mV/C, but the ff, bcs level at 95 C fell to 0.447 V, which leaves 11 mV above the 0.42 V
-   window floor once fold_trim is set to its lowest code. M1 is 0.5/16.5 um. This gives 2.35 mV/C at
-   ss, wcs and 0.464 V at ff, bcs (scratch sweeps of xschem/kotis_sensor.sch at each crossing of
-   process and resistor corner).
+   With M1 at 0.5/16 um the smallest local slope of the low segment fell to 2.20 mV/C at ss with wcs resistors,
+   because R_D runs out of voltage at -20 C; at 0.5/17 um the ff, bcs level at 95 C fell to 0.447 V, 27 mV above
+   the window floor before fold_trim. The first cut settled on 0.5/16.5 um (2.35 mV/C and 0.464 V, scratch sweeps
+   at each crossing of process and resistor corner).
 
-Comparator
-----------
+Slow fold steps
+   The first cut's fold step took 385 ns to settle to 0.3 mV at ss, wcs and 85 C with the first preamp as its
+   load, and 268 ns at 95 C with a 40 fF load, against 234 ns (scratch fold-step decks). M2's gate (6.5/6 um,
+   39 um2) sat behind R_A parallel to M1, about 120 kohm, and took 245 ns alone. Halving the divider's impedance
+   (units 1 um wide, M1 twice as wide) gave 230 ns at 110 C, still too close. M1 was then shortened to
+   0.5/8.2 um, nearer M2's length, which also narrowed the level spread at 95 C between ss, wcs and ff, bcs from
+   124 to 103 mV, and M2 shrank to 4.33/4 um (17 um2) with M1 at 0.5/8.6 um to keep the level. That settled in
+   189 ns at ss, wcs and 110 C with a 50 fF load, and the smallest local slope at ss, wcs became 2.34 mV/C with
+   the ff, bcs level at 0.466 V (scratch sweeps over seven crossings of process and resistor corner). The bypass
+   switch doubled to 40/0.5 um, 0.13% of R_A at ss, -20 C. The divider draws 5.6 uA at tt, 95 C (3.8 uA before).
+   In the monitor the fold step settles in 161 ns at tt and 110 C and 221 ns at ss_cold, -20 C (ladder bench,
+   extracted sensor).
 
-Decision memory in the first latch
-   The first latch behind the StrongARM was a NAND pair driven straight from the StrongARM's outputs.
-   Its load differed with the state that it held, so the offset moved by 1.9 mV with the previous
-   decision (a scratch comparator deck at tt). The StrongARM's outputs now drive two
-   inverters of equal load, and a NOR latch holds the result.
+Analog configuration without the preamp
+   The sensor deck of the first cut held the preamp and two kit inverters, which the drawn core's configuration
+   cannot simulate, and which made the main configuration read its sensor rows as schematic. The deck now drives
+   en and fold through resistors, since they are static in a sweep, and loads vsense with the preamp's input
+   capacitance (47 fF); its input is a gate and draws no current. Both configurations read the extraction.
 
-Long offset runs
-   A single slow differential ramp with a strobe every cycle took several CPU minutes a sample. The
-   offset bench now runs a coarse ramp to find the flip and a fine ramp around it (3.4 CPU seconds
-   a sample at tt, offset bench on the schematic).
+Layout
+------
 
-Preamp gain at the top of the window
-   The resistively loaded pair keeps a gain near 8 (7.9 at tt, mid window, scratch preamp decks on the schematic) but loses it where the
-   common mode nears the top of the comparison window on a low supply (0.05 at ff, 110 C, 1.08 V with
-   the inputs at 0.93 V), because the tail runs out of voltage. This is a limit of the topology.
-   Every tap that the trimmed thresholds use lies between 0.46 and 0.71 V, where the gain holds, so
-   the first cut keeps it. A design that must decide near 0.93 V needs a PMOS input pair or a level
-   shift.
+Gate contacts and grid
+   The first drawing broke Cnt.g 23 times, because the poly pad for a gate contact was drawn from the wrong end of
+   the finger, and cont_drw_Offgrid 192 times, because evenly spaced gate contacts fell off the 5 nm grid. The pad
+   now runs from the finger's end to 0.15 um past the contact, and pad centres snap to 5 nm. A 0.3 um square
+   Metal2 pad in a via stack broke M2.d (0.09 um2 against 0.144 um2) and is now 0.3 by 0.5 um
+   (``signoff run signoff/kotis_sensor.toml``).
 
 Ladder
 ------
 
 Slow settling with wide switches
-   With two parallel transmission gates of W = 1 um per tap the column bus carried so much junction
-   capacitance that a tap did not settle within the 187 ns that a slot allows (scratch ladder deck, tt). One gate of
-   W = 0.3 um per tap settled in 126 ns at tt, 151 ns at ss and 111 ns at ff on the ladder bench with
-   20 fF as its load, which was too light (below).
+   With two parallel transmission gates of W = 1 um per tap the column bus carried so much junction capacitance
+   that a tap did not settle within its slot (scratch ladder deck, tt). One gate of W = 0.3 um per tap serves.
 
 Tempco of the string ends
-   A top and bottom resistor of a different geometry from the units gave the ends another
-   temperature coefficient, which moved the taps with temperature. Both are now built from the
-   same rppd unit, so the string divides alike at every temperature (ladder bench, tt: pitch
-   1.9997 mV).
+   A top and bottom resistor of another geometry than the units gave the ends another temperature coefficient,
+   which moved the taps with temperature. Both are strings of the same rppd unit, so the string divides alike at
+   every temperature (pitch 1.9996 mV at tt, ladder bench).
 
 Ladder settled against the wrong load
-   The ladder bench loaded vtap with 20 fF, while the preamp that it drives in the monitor has about
-   125 fF at its input. With 20 fF a tap settled to 0.3 mV in 126 ns at tt, 151 ns at ss_cold and
-   111 ns at ff_hot (clean-clone sign-off run of commit 5d53b83). With the preamp itself as the load it
-   takes 222 ns, 333 ns and 190 ns (``signoff sim signoff/kotis.toml ladder``, schematic), over the
-   187 ns that a four-cycle slot leaves. The bench now carries the preamp, and the row stands on the
-   pending list. The slot replays of the trip bench always had the real load, so the trip accuracy
-   figures include the unsettled part. A lower-resistance string (it draws 4 uA of the 40 uA) or a
-   fifth cycle in every slot would close it.
+   The first ladder bench loaded vtap with 20 fF, while the first preamp had 125 fF at its input. With the
+   preamp as its load a tap took 222 ns at tt, 333 ns at ss_cold and 190 ns at ff_hot, over the 187 ns that a
+   four-cycle slot left. Every slot got a fifth cycle, the preamp's input fell to 47 fF, and the ladder bench now
+   runs the whole analog path through a scan's own steps (40 mV in a plain slot, 70 mV in a fold slot) from
+   power-down: 109 ns plain and 121 ns fold at ss_cold, 124 and 157 ns at ss and 110 C (ladder bench).
+
+Static sweep of the string
+   The first static trip deck, the sensor and the ladder swept in temperature with every switch open, took 5.5
+   CPU minutes a sample: the default solver found singular matrices on the string and stepped gmin. With KLU it
+   takes 7 s.
+
+Comparator
+----------
+
+Decision memory in the first latch
+   The first latch behind the StrongARM was a NAND pair driven straight from the StrongARM's outputs. Its load
+   differed with the state that it held, so the offset moved by 1.9 mV with the previous decision (scratch
+   comparator deck, tt). The StrongARM's outputs now drive two inverters of equal load, and a NOR latch holds
+   the result.
+
+Preamp gain at the top of the window
+   The first cut's single resistively loaded pair (32/1 um, 130k loads) kept a gain near 7.6 at tt but fell to
+   1.9 at 0.75 V on ff, 110 C, 1.08 V, where its 0.39 V load drop left the pair and its tail too little headroom, and a sample's offset
+   moved by 3 mV between 0.60 and 0.71 V. The preamp is now two resistively loaded stages with about 0.3 V across
+   each load, biased from one rppd into a diode so that each drop is a ratio of rppd values: gain 29.5 at tt and
+   18.8 at ff_hot with 1.08 V over 0.42 to 0.75 V, and a sample's offset moves by at most 0.19 mV between 0.60 and
+   0.71 V (comparator bench; scratch, 30 samples).
+
+StrongARM kickback
+   The first cut's StrongARM kicked both inputs by 35 to 46 mV at each strobe, pre_p overshot to 1.38 V on
+   1.2 V, and 1.8 to 2.4 mV was left on the inputs 31 ns after the strobe fell. Behind the second stage the kick
+   lands one stage away from the inputs. With the first StrongARM pair (4/0.5 um) its channel charge still drove
+   pre_p to 1.76 V on the 1.32 V rail at ff_hot. A 2/0.25 um pair leaves 18 to 26 uV and pre_p at most 1.17 V
+   (comparator bench, every corner).
+
+Preamp current over budget
+   The first two-stage sizing, with tails of four and three diode units, drew 13.0 uA at tt against 10 uA. Tails
+   of three and two units give 8.6 uA (comparator bench, tt).
+
+StrongARM offset larger than budgeted
+   Driven at 1.0 V common mode the StrongARM alone has 16 to 18 mV of offset sigma, not the 8 mV of the budget,
+   and it hardly depends on its pair. The second stage's gain was raised instead (loads 206k, pair 8 um2), which
+   brought the offset of 120 samples from 1.89 to 1.77 mV (scratch offset decks, tt).
+
+Offset figure and the draw order
+   The 30-sample offset sigma moves by about 13% whenever the netlist's draw order changes: one sizing read
+   1.71 mV, and 2.08 mV once a resistor was added to the bench. Over 120 seeds the design gives 1.77 mV, and the
+   30 samples of the row give 1.93 mV (``signoff sim signoff/kotis.toml offset --corner tt --samples 30``).
+
+Gain from two copies
+   The comparator bench first took the gain from two copies of the comparator. Each copy draws its own
+   mismatch, so a sample read 14.7 where its gain was 24.4. The bench sweeps the difference on one copy.
+
+Long offset runs
+   A single slow differential ramp with a strobe every cycle took several CPU minutes a sample. The offset bench
+   runs a coarse ramp to find the flip and a fine ramp around it.
 
 Controller
 ----------
 
-No failures were met in the controller. The synthesised netlist, run in transistors on its own, matched
-the RTL slot for slot. Run alone at a maximum time step of 0.1 to 0.2 ns it took 600 to 1200 CPU
-seconds (scratch decks of the controller alone, kit cells in transistors), which set the time step of the whole-circuit run.
+No failures were met in the controller. Its gate netlist run in Icarus gives the RTL's taps at every trim code
+and the same slot timing (``tests/test_cosim.py``).
 
 Simulation
 ----------
 
 Time step too small inside the bench's buffers
-   In the first sign-off run, 9 of the 18 whole-circuit runs stopped with a time step too small on the
-   internal node of the kit buffer that drives the clock or ``rst_n`` (tt at -20, 27 and 55 C among them),
-   at random points of the scan. The PWL and pulse sources sat straight on the buffers' gates. A step
-   ceiling of 1 ns, a stronger clock buffer, ``itl4=100``, and the default ``trtol`` with ``reltol=1e-4``
-   all failed the same way on the run at tt, -20 C. Each source now drives its buffer through 1 kohm and
-   100 fF, a source impedance and a short wire, which completed that run (587 CPU seconds). The same
-   failure had stopped every earlier try with vref and vdd behind a few ohms and their decoupling, on
-   node vref or vdd, so the rails had been ideal sources for a while. With the drivers mended, the run
-   at tt, -20 C also completes with vref behind 2 ohm and 50 pF and vdd behind 1 ohm and 200 pF
-   (624 CPU seconds), and the benches use these rails.
-
-Time step too small at strobe edges
-   The slot replays stopped with a time step too small at the strobe and clock edges when KLU ran
-   with its default truncation tolerance, so they ran with ``trtol=1`` for a while, at about 17 CPU
-   seconds a replay at tt (14 s of it the ladder's). Once the bench's sources drove their buffers
-   through a source impedance, the default tolerance served again. One replay took 16 s against 25 s
-   with ``trtol=1``, and the trip bench at ff_hot gave the same trip points in half the CPU time
-   (730 s against 1458 s, ``signoff sim ... trip --corner ff_hot``).
+   PWL and pulse sources straight on a kit buffer's gate stopped whole-circuit runs with a time step too small
+   inside the buffer, at random points of the scan (9 of 18 runs in the first sign-off run). A step ceiling, a
+   stronger buffer, ``itl4`` and tighter tolerances all failed the same way. Each source now drives its buffer
+   through 1 kohm and 100 fF, a source impedance and a short wire, and the offset and comparator decks do the same
+   with an rppd. The rails sit behind 2 ohm and 50 pF (vref) and 1 ohm and 200 pF (vdd).
 
 Operating points without a pivot
-   In the first clean-clone sign-off run, some operating points of the static path (the trip bench's
-   aim) took 30 s to 7.5 minutes. ngspice's default sparse solver found no pivot at some taps and then
-   stepped gmin. The static deck now uses KLU, which solved the slowest of them in 4.8 CPU seconds with
-   the same voltages.
+   Some operating points of the static path took 30 s to 7.5 minutes, because the default sparse solver found no
+   pivot and stepped gmin. The static and replay decks use KLU.
 
-Whole-circuit run over 5 CPU minutes
-   One whole-circuit run (a scan at tt, 95 C, the controller as 253 kit cells with 2372 transistors) took
-   588 CPU seconds with the rails ideal, KLU, ``trtol=1``, ``reltol=1e-3`` and a 2 ns step ceiling. We
-   tried the trapezoidal method, the default ``trtol``, and looser ``vntol`` and ``abstol``. Each was
-   still running after 10 CPU minutes and was stopped. A step ceiling of 4 ns or 10 ns stopped with a
-   time step too small at the clock driver. Starting the scan one and a half cycles after the first
-   clock edge instead of four and a half, and ending the run one cycle after ``valid`` instead of four,
-   brought it to 524 CPU seconds (scratch runs of the scan bench's deck, tt, 95 C, trim 65). With the
-   sources mended, the default ``trtol`` still stops on vref as the analog blocks power up, with the
-   rails ideal, behind their resistors alone, or with decoupling. ``trtol=3`` completed in 401 CPU
-   seconds against 621 s for ``trtol=1`` on the same deck at tt, with the same flags and scan time and
-   0.6% more current, but stopped on vref at ff_hot at -20 and 110 C. The run keeps ``trtol=1`` and
-   takes 520 to 670 CPU seconds (first clean-clone sign-off run), over 5 minutes. It keeps every row,
-   and the scan bench prints its cost as ``whole_circuit_cpu_s``.
+Whole-circuit runs over 5 CPU minutes
+   A scan with the controller as 2,372 transistors took 520 to 680 CPU seconds (first clean-clone sign-off run).
+   Looser tolerances, other integration methods and larger step ceilings either ran longer or stopped with a time
+   step too small. The scan bench now co-simulates the controller's gate netlist in Icarus through d_cosim, with
+   its outputs bridged into kit buffers: 118 to 205 CPU s a run. The power bench keeps one run per corner with the
+   controller in transistors (586 to 687 CPU s).
 
-Trip bench over its time-out
-   The first trip bench at tt had not finished after 30 minutes (``signoff sim ... trip --corner tt``
-   while five other benches ran). Its aim came from a DC temperature sweep of the static path, which
-   took 5 s at some slots and over 2 minutes at others. The replayed trip points also lay 0.15 to
-   0.65 C from that aim, and a bracket that missed grew on both sides. Each aim now comes from two
-   operating points 2 C either side of the threshold. A bracket that misses moves outward and keeps the
-   end already decided. At a neighbouring code the aim is the replayed trip moved by the static shift,
-   and the bisection stops at 0.2 C, so each trip point lies within 0.1 C of the printed figure. The
-   bench then took 21 CPU minutes and 91 ngspice runs at tt with a 0.1 C resolution, and 18 CPU minutes
-   and 82 runs at ss_cold with 0.2 C (scratch ``signoff sim`` runs with other benches beside them).
+Kit cells by glob
+   A glob such as ``sg13g2_*`` in a bench's cell list passes ``signoff validate``, but a run stops because no
+   subcircuit has that name. The synthesised controller is a cell of its own, so signoff adds every kit cell
+   that it uses, and each bench lists only the few kit cells of its drivers.
 
-Sign-off run time
-   The first clean-clone run of ``.ci/run`` took 41.5 minutes on 8 cores, with the slow operating points
-   and ``trtol=1`` in the replays. With both mended it took 29.2 minutes and 207 CPU minutes (commit
-   5d53b83). The 18 whole-circuit runs took 156 CPU minutes of it, the three trip benches 32 and the
-   trim searches of the scan bench 15. The scan bench repeats the trim search in each of its runs, at
-   under a minute each.
+Icarus ports are 32-bit words
+   The Icarus shim of d_cosim packs each port into one 32-bit word, so one 43-bit output vector would be garbled.
+   The controller keeps its own ports, none wider than 16 bits, and ``kotis.cosim.ports`` refuses a wider one.
+
+CPU time and load
+   The same co-simulated deck at tt and 95 C took 124.8 CPU s alone and 198 s beside three other simulations.
+   Cost figures below come from one sign-off run and carry its load.
+
+Trip bench over its budget
+   The first trip bench bisected each threshold again at the neighbouring codes, 91 runs and 21 CPU minutes at
+   tt with a 0.1 C resolution. One LSB moves a tap by one pitch and leaves the slot's dynamics alone, so the trim step is taken from
+   operating points of the static path at both codes, estimated at the same two temperatures. The bench made 54
+   runs in 461 CPU s at tt (``signoff sim signoff/kotis.toml trip --corner tt``).
 
 Bracketed names in ngspice control blocks
-   In a ``.control`` block ngspice reads ``flag[5]`` as an index into a vector, so the benches give
-   their own nets plain names (``flag5``) and keep brackets only inside the IP.
+   In a ``.control`` block ngspice reads ``flag[5]`` as an index into a vector, so the benches give their own nets
+   plain names (``flag5``) and keep brackets only inside the IP.
+
+Static trip points against the replays
+--------------------------------------
+
+The mismatch row decides each code and trip point from static levels of the sensor and the string. On the
+nominal sample at tt the static trip points (60.189, 70.228, 80.318, 89.970, 99.574 and 109.860 C, trim 65,
+fold_trim 0, ``signoff sim signoff/kotis.toml static_trip --corner tt --samples 0``) lie within 0.02 C of the
+replayed ones (60.177, 70.222, 80.317, 89.953, 99.559 and 109.840 C at the same codes, trip bench at tt), well
+inside the 0.2 C that allows them to stand in. The comparator's offset is not in the static path; it is held by
+``offset_sigma``, and the 95 C trim takes it out with the sensor's own.
 
 Power sequencing
 ----------------
 
-The power-up bench (``benches/powerup.sp``) holds the analog path with vref at 1.0 V and every logic input
-low. One copy has vdd held at 0 V, the other leaves vdd floating on 1 Mohm, as an off rail that is not
-clamped. Every PMOS on the vref side has its well on vref, so no switch junction can forward-bias from a
-tap when vdd is off.
+The power-up bench holds the analog path with vref at 1.0 V and every logic input low. One copy has vdd held at
+0 V, the other leaves vdd floating on 1 Mohm, as an off rail that is not clamped. Every PMOS on the vref side has
+its well on vref, so no switch junction can forward-bias from a tap when vdd is off.
 
-.. list-table::
-   :header-rows: 1
+POWERUP_TABLE
 
-   * - Corner
-     - vref current, vdd at 0 V
-     - Current into vdd
-     - Floating vdd
-   * - tt (27 C)
-     - 13.1 nA
-     - 6.4 nA
-     - 5.9 mV
-   * - ss_cold (-20 C)
-     - 2.2 nA
-     - 1.2 nA
-     - 1.1 mV
-   * - ff_hot (110 C)
-     - 199.6 nA
-     - 34.0 nA
-     - 9.3 mV
+Crossings
+---------
 
-Figures are from ``signoff sim signoff/kotis.toml powerup`` at each corner, on the schematic. The currents
-are leakage. A floating vdd rises by less than 10 mV, so the logic rail is not back-powered.
+``make crossings`` runs the sensor, transmission-gate, ladder, comparator and power-up benches at the crossings
+that CI does not run, through ``crossings/kotis_crossings.toml``, which adds these corners to the main
+configuration.
+
+CROSSINGS_TABLE
+
+Sign-off cost
+-------------
+
+COST_TABLE

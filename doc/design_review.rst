@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed in one round before any circuit work: the specification, the plan and the locked limits
 were read in three passes, each hunting one kind of failure (ordinary operation, limits and mode changes, the
-budgets) by reading and arithmetic only. Every finding below was fixed in the plan before the circuits were
-drawn. A second review of the plan, also by reading, added the case at the end of the table; it was then run on
-the sensor bench.
+budgets) by reading and arithmetic only. Each of its findings (DR1 to DR10) was fixed in the plan before the circuits were
+drawn. A second review of the plan, also by reading, added R2.1; it was then run on the sensor bench. The
+first cut was then reviewed as built, from its netlists, a whole-circuit scan, the crossings and a clean-clone
+sign-off run; its findings are R3.1 to R3.8, and the second cut answers them.
 
 Findings
 --------
@@ -25,7 +26,7 @@ Findings
      - serious
      - An 8-bit registered tap decoded by gates, the once-per-slot and once-per-scan registers behind
        the kit's clock gate, and the strobe as a gated clock.
-     - ``supply_current`` (scan bench, controller as kit cells in transistors, tt)
+     - ``supply_current`` (power bench, controller as kit cells in transistors, tt)
    * - DR2
      - With no calibration input and no raw decision, a trim searched through the flags ends up to
        5 C off; fold_trim was searched against a tap that it did not move.
@@ -113,20 +114,25 @@ Findings
      - The StrongARM kicked both inputs by 20 to 47 mV at each strobe, and 1.2 to 1.9 mV was left when
        the next slot began; the slot replays started from a settled slot.
      - serious
-     - ISOLATION_FIX Every slot replay starts with the previous slot's strobe.
+     - The preamp has a second resistively loaded stage, so the kick lands one stage away from the
+       inputs, and the StrongARM's pair shrank to 2/0.25 um. Every slot replay starts with the previous
+       slot's strobe.
      - ``kick_residue`` (comparator bench); ``trip_accuracy`` (replays from the previous strobe)
    * - R3.4
      - At ff, 110 C, 1.08 V the preamp's gain fell to 3.5 at 0.71 V, and a sample's offset moved by
        3 mV between 0.60 and 0.71 V.
      - serious
-     - GAIN_FIX
+     - Two resistively loaded stages with about 0.3 V across each load, biased by one rppd into a
+       diode, so that each drop is a ratio of rppd values; gain at least 8 from 0.42 to 0.75 V at every
+       corner and at ff, 110 C, 1.08 V.
      - ``preamp_gain`` at every corner and ``preamp_gain_low_supply`` at ff_hot with vdd 1.08 V
        (comparator bench)
    * - R3.5
      - The clean-clone sign-off took 207 to 240 CPU minutes, 18 whole-circuit runs of 530 to 680 CPU s
        with the controller in transistors, past CI's two hours on two cores.
      - serious
-     - COSIM_FIX
+     - The scan bench co-simulates the controller's gate netlist in Icarus through d_cosim, its outputs
+       bridged into kit buffers; the power bench keeps the controller in transistors once per corner.
      - the cost table in the design notes, from a clean-clone run
    * - R3.6
      - With the controller co-simulated, no row would read a run with it in transistors.
@@ -150,7 +156,8 @@ Findings
 Handled differently from the specification
 ------------------------------------------
 
-The specification asks for LU.b and the wide-line spacing to be measured by a script of the project's own.
-Both are rules of the kit's KLayout deck, which the sign-off run executes on a drawn block, so the project
-writes no second check of them. The sensor core is not drawn yet. This part of the specification is on the
-pending list.
+The specification asks for LU.b and the wide-line spacing to be measured by a script of the project's own. The
+kit's KLayout deck, which the sign-off run executes on the drawn sensor core, holds LU.b, M1.e and M1.f, the
+Metal2 to Metal5 wide-line rules (Mn.e, Mn.f) and TM2.bR, with the recommended rules on. The project writes no
+second check of them. The layout script draws substrate ties and wide-line spacing to these rules by
+construction, and the planted layout fault (an NMOS row without its substrate tie) is caught by LU.b.

@@ -1,5 +1,3 @@
-* KOTIS top level
-
 * ANALOG PATH
 * vtap is inp and vsense is inn, so decision is 1 (hot) when the sensor lies below the tap
 .subckt kotis_analog vref vdd vss en fold row[15] row[14] row[13] row[12] row[11] row[10] row[9]
