@@ -192,7 +192,30 @@ The power-up bench holds the analog path with vref at 1.0 V and every logic inpu
 0 V, the other leaves vdd floating on 1 Mohm, as an off rail that is not clamped. Every PMOS on the vref side has
 its well on vref, so no switch junction can forward-bias from a tap when vdd is off.
 
-POWERUP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vref current, vdd at 0 V
+     - Current into vdd
+     - Floating vdd
+   * - tt (27 C)
+     - 6.8 nA
+     - 3.1 nA
+     - 2.95 mV
+   * - ss_cold (-20 C)
+     - 1.1 nA
+     - 0.56 nA
+     - 0.56 mV
+   * - ff_hot (110 C)
+     - 162 nA
+     - 16.6 nA
+     - 4.94 mV
+
+Figures are from ``signoff sim signoff/kotis.toml powerup`` at each corner, with the drawn sensor's extraction and
+the rest on the schematic. The currents are leakage. A floating vdd rises by less than 5 mV, so the logic rail is
+not back-powered. With the planted fault (the column switches' wells on vdd, ``tests/faults/tgate_well_on_vdd.patch``)
+the same runs read 280 to 488 mV.
 
 Crossings
 ---------
