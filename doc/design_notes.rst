@@ -224,7 +224,136 @@ Crossings
 that CI does not run, through ``crossings/kotis_crossings.toml``, which adds these corners to the main
 configuration.
 
-CROSSINGS_TABLE
+Every row met at every crossing. The sensor rows read the drawn core's extraction, the rest the schematic. The
+corners are ff_hot_low (ff, 1.08 V, 110 C, bcs passives), tt_wcs and tt_bcs (tt, 1.2 V, 27 C), ss_bcs (ss,
+1.08 V, -20 C) and ff_wcs (ff, 1.32 V, 110 C); ss_cold is CI's own slow and cold corner, run again here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - tt_wcs
+     - tt_bcs
+     - ss_bcs
+     - ff_wcs
+   * - Sensitivity, low segment (mV/C)
+     - at least 2.0
+     - 3.19
+     - 3.32
+     - 3.14
+     - 3.4
+     - 3.48
+     - 3.1
+   * - Sensitivity, high segment (mV/C)
+     - at least 2.0
+     - 3.12
+     - 3.1
+     - 3.07
+     - 3.15
+     - 3.19
+     - 3.02
+   * - Smallest local slope, low (mV/C)
+     - at least 2.0
+     - 2.34
+     - 3.04
+     - 2.47
+     - 3.06
+     - 3.1
+     - 2.58
+   * - Slope difference (%)
+     - at most 15 (tt)
+     - 2.32
+     - 7.11
+     - 2.47
+     - 8.04
+     - 9.21
+     - 2.63
+   * - Switch on-resistance (kohm)
+     - at most 100
+     - 79.6
+     - 30.8
+     - 31.3
+     - 31.3
+     - 79.6
+     - 20.3
+   * - vtap settling, plain slot (ns)
+     - at most 187
+     - 109
+     - 91
+     - 95
+     - 83
+     - 91
+     - 113
+   * - vtap settling, fold slot (ns)
+     - at most 234
+     - 121
+     - 122
+     - 108
+     - 104
+     - 106
+     - 132
+   * - vsense settling, plain slot (ns)
+     - at most 187
+     - 17
+     - 99
+     - 24
+     - 56
+     - 12
+     - 119
+   * - vsense settling, fold slot, corner and 110 C (ns)
+     - at most 234
+     - 221
+     - 135
+     - 166
+     - 140
+     - 156
+     - 172
+   * - First slot from power-down (ns)
+     - at most 609
+     - 320
+     - 202
+     - 207
+     - 182
+     - 213
+     - 255
+   * - Preamp gain, smallest
+     - at least 8
+     - 35.1
+     - 18.8
+     - 30.9
+     - 28
+     - 31.6
+     - 23.2
+   * - Preamp gain at vdd 1.08 V
+     - at least 8
+     - 35.1
+     - 18.8
+     - 29.1
+     - 26.4
+     - 31.6
+     - 20.6
+   * - Kick residue (mV)
+     - at most 0.1
+     - 0.0183
+     - 0.0213
+     - 0.0263
+     - 0.0166
+     - 0.0113
+     - 0.0392
+   * - Floating vdd, vref up (mV)
+     - at most 100
+     - 0.557
+     - 4.94
+     - 2.95
+     - 2.95
+     - 0.557
+     - 4.91
+
+At ss_cold and 110 C the fold step settles in 167 ns and at -20 C in 221 ns, the slowest of all, with vsense near
+the top of its range where M2 carries little current.
 
 Sign-off cost
 -------------
