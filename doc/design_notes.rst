@@ -36,8 +36,8 @@ Slow fold steps
    189 ns at ss, wcs and 110 C with a 50 fF load, and the smallest local slope at ss, wcs became 2.34 mV/C with
    the ff, bcs level at 0.466 V (scratch sweeps over seven crossings of process and resistor corner). The bypass
    switch doubled to 40/0.5 um, 0.13% of R_A at ss, -20 C. The divider draws 5.6 uA at tt, 95 C (3.8 uA before).
-   In the monitor the fold step settles in 161 ns at tt and 110 C and 221 ns at ss_cold, -20 C (ladder bench,
-   extracted sensor).
+   In the monitor the fold step settles in 160 ns at tt and 110 C and 221 ns at ss_cold, -20 C (ladder bench with
+   the extracted sensor, clean-clone sign-off run of commit 7394ba7).
 
 Analog configuration without the preamp
    The sensor deck of the first cut held the preamp and two kit inverters, which the drawn core's configuration
@@ -72,7 +72,8 @@ Ladder settled against the wrong load
    preamp as its load a tap took 222 ns at tt, 333 ns at ss_cold and 190 ns at ff_hot, over the 187 ns that a
    four-cycle slot left. Every slot got a fifth cycle, the preamp's input fell to 47 fF, and the ladder bench now
    runs the whole analog path through a scan's own steps (40 mV in a plain slot, 70 mV in a fold slot) from
-   power-down: 109 ns plain and 121 ns fold at ss_cold, 124 and 157 ns at ss and 110 C (ladder bench).
+   power-down: 109 ns plain and 121 ns fold at ss_cold, 124 and 157 ns at ss and 110 C (ladder bench, clean-clone
+   sign-off run of commit 7394ba7).
 
 Static sweep of the string
    The first static trip deck, the sensor and the ladder swept in temperature with every switch open, took 5.5
@@ -89,12 +90,12 @@ Decision memory in the first latch
    the result.
 
 Preamp gain at the top of the window
-   The first cut's single resistively loaded pair (32/1 um, 130k loads) kept a gain near 7.6 at tt but fell to
-   1.9 at 0.75 V on ff, 110 C, 1.08 V, where its 0.39 V load drop left the pair and its tail too little headroom, and a sample's offset
-   moved by 3 mV between 0.60 and 0.71 V. The preamp is now two resistively loaded stages with about 0.3 V across
-   each load, biased from one rppd into a diode so that each drop is a ratio of rppd values: gain 29.5 at tt and
-   18.8 at ff_hot with 1.08 V over 0.42 to 0.75 V, and a sample's offset moves by at most 0.19 mV between 0.60 and
-   0.71 V (comparator bench; scratch, 30 samples).
+   The first cut's single resistively loaded pair (32/1 um, 130k loads) kept a gain near 7.6 at tt but fell to 1.9
+   at 0.75 V on ff, 110 C, 1.08 V, where its 0.39 V load drop left the pair and its tail too little headroom, and a
+   sample's offset moved by 3 mV between 0.60 and 0.71 V. The preamp is now two resistively loaded stages with
+   about 0.3 V across each load, biased from one rppd into a diode so that each drop is a ratio of rppd values:
+   gain 29.5 at tt and 18.8 at ff_hot with 1.08 V over 0.42 to 0.75 V, and a sample's offset moves by at most 0.19
+   mV between 0.60 and 0.71 V (comparator bench; scratch, 30 samples).
 
 StrongARM kickback
    The first cut's StrongARM kicked both inputs by 35 to 46 mV at each strobe, pre_p overshot to 1.38 V on
@@ -166,10 +167,10 @@ CPU time and load
    Cost figures below come from one sign-off run and carry its load.
 
 Trip bench over its budget
-   The first trip bench bisected each threshold again at the neighbouring codes, 91 runs and 21 CPU minutes at
-   tt with a 0.1 C resolution. One LSB moves a tap by one pitch and leaves the slot's dynamics alone, so the trim step is taken from
-   operating points of the static path at both codes, estimated at the same two temperatures. The bench made 54
-   runs in 461 CPU s at tt (``signoff sim signoff/kotis.toml trip --corner tt``).
+   The first trip bench bisected each threshold again at the neighbouring codes, 91 runs and 21 CPU minutes at tt
+   with a 0.1 C resolution. One LSB moves a tap by one pitch and leaves the slot's dynamics alone, so the trim step
+   is taken from operating points of the static path at both codes, estimated at the same two temperatures. The
+   bench made 54 runs in 461 CPU s at tt (``signoff sim signoff/kotis.toml trip --corner tt``).
 
 Bracketed names in ngspice control blocks
    In a ``.control`` block ngspice reads ``flag[5]`` as an index into a vector, so the benches give their own nets
@@ -358,4 +359,51 @@ the top of its range where M2 carries little current.
 Sign-off cost
 -------------
 
-COST_TABLE
+The clean-clone run of ``.ci/run`` on commit 7394ba7 took 28.8 minutes on 8 cores and 152 CPU minutes
+(user and system time of the whole run, ``/usr/bin/time``), against the budget of 180. Each bench's share comes
+from the CPU seconds that the command benches print; the decks print none, so their share is the remainder of the
+total. Runs went eight at a time, which makes each slower than alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Each run
+   * - scan: whole circuit, controller co-simulated (4 temperatures at each corner, 5 more at tt)
+     - 17
+     - 54.0
+     - 151 to 228 s
+   * - scan: trim searches by slot replay
+     - 17
+     - 17.0
+     - 52 to 66 s
+   * - power: whole circuit, controller in transistors
+     - 3
+     - 36.1
+     - 703 to 735 s
+   * - power: trim searches
+     - 3
+     - 3.2
+     - 61 to 65 s
+   * - trip: trim search, six bisections, trim steps from operating points
+     - 3
+     - 21.5
+     - 425 to 440 s
+   * - ladder: the analog path through a scan's steps, -20 and 110 C at each corner
+     - 6
+     - 9.6
+     - 87 to 106 s
+   * - the decks (sensor, comparator, tgate, powerup, offset and static trip with 30 samples each), the drawn
+       core's configuration, both planted faults, the build and the tests
+     -
+     - 10.7
+     - the remainder
+   * - total
+     -
+     - 152.1
+     -
+
+152 CPU minutes over two cores is about 76 minutes of wall time, inside CI's two hours. The run was not tried
+on a 2-core machine.

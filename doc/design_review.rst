@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed in one round before any circuit work: the specification, the plan and the locked limits
 were read in three passes, each hunting one kind of failure (ordinary operation, limits and mode changes, the
-budgets) by reading and arithmetic only. Each of its findings (DR1 to DR10) was fixed in the plan before the circuits were
-drawn. A second review of the plan, also by reading, added R2.1; it was then run on the sensor bench. The
-first cut was then reviewed as built, from its netlists, a whole-circuit scan, the crossings and a clean-clone
-sign-off run; its findings are R3.1 to R3.8, and the second cut answers them.
+budgets) by reading and arithmetic only. Each of its findings (DR1 to DR10) was fixed in the plan before the
+circuits were drawn. A second review of the plan, also by reading, added R2.1; it was then run on the sensor
+bench. The first cut was then reviewed as built, from its netlists, a whole-circuit scan, the crossings and a
+clean-clone sign-off run; its findings are R3.1 to R3.8, and the second cut answers them.
 
 Findings
 --------

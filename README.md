@@ -7,8 +7,9 @@ one scan of under 3 us. One trim word, found at 95 C through the IP's own calibr
 within ±3 C of its threshold. The sensor core and the ladder run from a 1.0 V reference rail, and the comparator and
 the logic from the 1.08 to 1.32 V supply.
 
-This is a first cut: every block is in transistors and the controller is synthesised to kit cells, but nothing is
-drawn yet.
+This is the second cut: every block is in transistors, the sensor core is drawn and every sensor row reads its
+extraction, and the controller is synthesised to kit cells. The behavioural model, the controller's own bench and
+flow, and the datasheet are still to come (`signoff/pending`).
 
 ```
  vref 1.0 V ─┬──────────────┬───────────────┐
@@ -31,35 +32,50 @@ drawn yet.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted by xschem, the controller synthesised to kit
-cells, all in transistors; nothing is drawn or extracted yet). They come from the sign-off run of `make check` on
-a clean clone of commit c599886 on 2026-12-24 (28 minutes on 8 cores, verdict SIGNOFF OPEN), and each is the
-worst over the corners that its row names (tt 1.2 V 27 C, ss_cold 1.08 V -20 C with wcs passives, ff_hot 1.32 V
-110 C with bcs passives).
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit 7394ba7 on 2026-12-24 (28.8 minutes
+on 8 cores, 152 CPU minutes; SIGNOFF OPEN for `signoff/kotis.toml`, SIGNOFF PASS for `signoff/kotis_sensor.toml`).
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 110 C, bcs passives).
+"Extracted" rows simulate the drawn sensor core's extraction with nothing else in the bench; "schematic" rows hold
+undrawn blocks too (the ladder, the comparator and the controller are schematic or kit cells).
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Typical (tt) | Worst over the corners | From |
 |---|---|---|---|---|
-| Sensitivity, low segment (fitted, -20 to 85 C) | at least 2.0 mV/C | 3.17 mV/C | ss_cold | met |
-| Sensitivity, high segment (fitted, 85 to 110 C) | at least 2.0 mV/C | 3.11 mV/C | ff_hot | met |
-| Smallest local slope, low segment (5 C steps) | at least 2.0 mV/C | 2.35 mV/C | ss_cold | met (project row) |
-| Smallest local slope, high segment (5 C steps) | at least 2.0 mV/C | 3.08 mV/C | ff_hot | met (project row) |
-| Slope match | at most 15% | 4.8% | tt | met |
-| Sensitivity, stretch | at least 3.0 mV/C | 3.26 and 3.11 mV/C | tt | met (gates nothing) |
-| Trip accuracy after the 95 C trim | at most 3 C | 1.16 C | ss_cold | met |
-| Trim step, either field | at most 1 C | 0.65 C | ff_hot | met |
-| Scan time, en to valid | at most 3 us | 2.156 us | every corner, -20 to 110 C | met |
-| Supply current, both rails, logic included | at most 40 uA | 21.1 uA | tt, 27 C | met |
-| Flag errors, whole circuit, -20, 75, 95 and 110 C | 0 | 0 | every corner | met |
-| Flag errors, whole circuit, 55, 65, 85, 105 and 114 C | 0 | 0 | tt | met |
-| Offset sigma, 30 mismatch samples | at most 3 mV | 1.45 mV | tt | met |
-| Ladder settling after a select edge, preamp as load | at most 187 ns | 333 ns | ss_cold | missed (project row), on the pending list |
-| Floating vdd with vref up | at most 100 mV | 9.3 mV | ff_hot | met (project row) |
-| Model agreement | at most 0.5 C | | | pending, the model is not built |
-| Logic bench, setup and hold slack, route violations | | | | pending, not built |
+| Sensitivity, low segment (-20 to 85 C) | at least 2.0 mV/C | 3.28 mV/C | 3.19 mV/C (ss_cold) | extracted |
+| Sensitivity, high segment (85 to 110 C) | at least 2.0 mV/C | 3.12 mV/C | 3.10 mV/C (ff_hot) | extracted |
+| Slope difference of the segments | at most 15% at tt | 5.2% | | extracted |
+| Sensitivity, stretch (both segments) | at least 3.0 mV/C at tt | 3.28 and 3.12 mV/C | | extracted |
+| Smallest local slope, low and high segment (project rows) | at least 2.0 mV/C | 2.77 and 3.09 mV/C | 2.34 mV/C (ss_cold, low) | extracted |
+| Trip accuracy after the 95 C trim | at most 3 C | 0.44 C | 0.69 C (ff_hot) | schematic |
+| Trim step, either field | at most 1 C | 0.65 C | 0.65 C (ff_hot) | schematic |
+| Scan time, en to valid, co-simulated controller | at most 3 us | 2.534 us | 2.534 us (17 runs) | schematic |
+| Flag errors, -20, 75, 95 and 110 C, every corner | 0 | 0 | 0 | schematic |
+| Flag errors, 55, 65, 85, 105 and 114 C, tt | 0 | 0 | | schematic |
+| Supply current, both rails, controller in transistors | at most 40 uA at tt | 23.95 uA at 27 C | | schematic |
+| Offset sigma, preamp and StrongARM, 30 samples | at most 3 mV | 1.93 mV | | schematic |
+| Model agreement | at most 0.5 C | | | pending: the model is not built |
+| Logic bench, setup and hold slack, route violations | | | | pending: not built |
 
-The ladder settling row and the rows that are not built yet (the model, the logic bench and the controller's
-flow) stand on the pending list, with the drawn sensor core, the planted faults and the datasheet. Trip accuracy
-comes from slot replays with the preamp as the ladder's load, so it includes the unsettled part of a tap.
+Project rows, each met at every corner. The settling rows run at -20 and 110 C at each corner, and the typical
+figure is the worse of the two at tt.
+
+| Row | Limit | Typical (tt) | Worst over the corners | From |
+|---|---|---|---|---|
+| Flag errors and scan time, controller in transistors | 0, at most 3 us | 0, 2.531 us | 0, 2.531 us | schematic |
+| Largest trip error, sensor and ladder mismatch, 30 samples trimmed again | at most 3 C | 0.61 C (tt only) | | schematic |
+| vtap settling, 40 mV step, plain slot | at most 187 ns | 103 ns | 124 ns (ss_cold, 110 C) | schematic |
+| vtap settling, 70 mV step, fold slot | at most 234 ns | 122 ns | 157 ns (ss_cold, 110 C) | schematic |
+| vsense settling, plain slot (the tap step's kick) | at most 187 ns | 107 ns | 115 ns (ss_cold, 110 C) | schematic |
+| vsense settling, fold slot | at most 234 ns | 160 ns | 221 ns (ss_cold, -20 C) | schematic |
+| First slot after enable, both inputs | at most 609 ns | 235 ns | 320 ns (ss_cold, -20 C) | schematic |
+| Preamp gain, 0.42 to 0.75 V | at least 8 | 29.5 | 20.9 (ff_hot); 18.8 at ff_hot with 1.08 V | schematic |
+| Kick residue on the inputs, 31 ns after the strobe | at most 0.1 mV | 0.023 mV | 0.026 mV (ff_hot) | schematic |
+| Transmission gate on-resistance, 0.40 to 0.95 V | at most 100 kohm | 31.3 kohm | 79.6 kohm (ss_cold) | schematic |
+| Floating vdd with vref up and vdd off | at most 100 mV | 2.95 mV | 4.94 mV (ff_hot) | schematic |
+
+The power bench at tt and 95 C (`signoff sim signoff/kotis.toml power --corner tt --at temp=95`) draws
+25.0 uA. The trim codes found at 95 C and 1.2 V are 65 and 0 at tt, 92 and 0 at ss_cold, and 35 and 1 at ff_hot.
+The crossings that CI does not run (`make crossings`) and the power-up leakage are recorded in
+`doc/design_notes.rst`.
 
 ## Drawn sensor core
 
@@ -102,27 +118,40 @@ The trim is found at 95 C and vdd 1.2 V: `trim` is searched with `cal = 01` for 
 | `rtl/kotis_ctrl.sv` | the scan and fold controller |
 | `syn/` | Yosys script and the writer of the synthesised controller as a SPICE netlist of kit cells |
 | `layout/` | the drawing script of the sensor core and the script that renders its picture |
-| `benches/` | ngspice decks (`sensor`, `offset`, `ladder`) and command benches (`trip`, `scan`) |
-| `kotis/` | the measurement library of the benches (parsing, bisection, slopes, flag judging, deck writing) |
-| `tests/` | pytest tests of the measurement library, the ladder script and the controller's tap table |
-| `signoff/` | sign-off configuration, the locked limits copy, and `pending` |
-| `doc/` | design notes and the design review table |
+| `benches/` | ngspice decks (`sensor`, `offset`, `comparator`, `tgate`, `powerup`, `static_trip`) and command benches (`ladder`, `trip`, `scan`, `power`) |
+| `kotis/` | the measurement library of the benches (parsing, bisection, slopes, settling, flag judging, deck writing, co-simulation) |
+| `tests/` | pytest tests of the measurement library, the ladder script and the controller's tap table; `tests/faults/` holds the planted faults |
+| `signoff/` | the two sign-off configurations (`kotis`, and `kotis_sensor` for the drawn core), the locked limits copy, and `pending` |
+| `crossings/` | the crossings of process, supply, temperature and passives that CI does not run |
+| `doc/` | design notes, the design review table and the picture of the drawn core |
 
 ## Tools
 
-The project needs the `signoff` command, which judges every bench figure against the specification's limits.
-Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only rows that
-stand on the pending list (`signoff/pending`), which CI prints. The build also uses ngspice, xschem, Yosys, Icarus
-Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the `signoff` command, which judges every bench figure against the specification's limits and
+runs the kit's DRC, Magic and netgen LVS and the extraction on the drawn core. Only a run whose last line is
+SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only rows that stand on the pending list
+(`signoff/pending`), which CI prints. The kit's KLayout deck holds LU.b and the wide-line spacing rules (M1.e, M1.f,
+Mn.e, Mn.f, TM2.bR), so the project writes no second check of them. The build also uses ngspice with its Icarus
+co-simulation, xschem, Yosys, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), Python 3 with numpy and
+pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Commands
 
-Run the monitor at typical, a whole-circuit scan at a chosen die temperature (flags, scan time and current):
+Run the monitor at typical, a whole-circuit scan at a chosen die temperature with the controller co-simulated
+(flags and scan time):
 
     make monitor TEMP=85
 
-Run the tests and the sign-off, as CI does:
+Run the tests and the sign-off of every configuration in `signoff/`, as CI does:
 
     make check
+
+Run each block's shortest bench at the crossings that CI does not run (logs in `build/crossings/`):
+
+    make crossings
+
+Redraw the sensor core's picture after a layout change:
+
+    make picture
 
 `.ci/run` installs what the build needs and then calls `make check`.
