@@ -150,8 +150,10 @@ Whole-circuit runs over 5 CPU minutes
    A scan with the controller as 2,372 transistors took 520 to 680 CPU seconds (first clean-clone sign-off run).
    Looser tolerances, other integration methods and larger step ceilings either ran longer or stopped with a time
    step too small. The scan bench now co-simulates the controller's gate netlist in Icarus through d_cosim, with
-   its outputs bridged into kit buffers: 118 to 205 CPU s a run. The power bench keeps one run per corner with the
-   controller in transistors (586 to 687 CPU s).
+   its outputs bridged into kit buffers. The first, timed before the benches were rebuilt around it, took 118 CPU s
+   at ss_cold and -20 C (scan bench). Runs take 118 to 205 CPU s in single-bench runs and 151 to 228 s in the
+   clean-clone sign-off run. The power bench keeps one run per corner with the controller in transistors (586 to
+   735 CPU s).
 
 Kit cells by glob
    A glob such as ``sg13g2_*`` in a bench's cell list passes ``signoff validate``, but a run stops because no

@@ -73,7 +73,8 @@ figure is the worse of the two at tt.
 | Floating vdd with vref up and vdd off | at most 100 mV | 2.95 mV | 4.94 mV (ff_hot) | schematic |
 
 The power bench at tt and 95 C (`signoff sim signoff/kotis.toml power --corner tt --at temp=95`) draws
-25.0 uA. The trim codes found at 95 C and 1.2 V are 65 and 0 at tt, 92 and 0 at ss_cold, and 35 and 1 at ff_hot.
+25.0 uA. With vref up and vdd off (`signoff sim signoff/kotis.toml powerup` at each corner), vref draws 6.8 nA at
+tt, 1.1 nA at ss_cold and 162 nA at ff_hot, and a floating vdd rises by 2.95, 0.56 and 4.94 mV. The trim codes found at 95 C and 1.2 V are 65 and 0 at tt, 92 and 0 at ss_cold, and 35 and 1 at ff_hot.
 The crossings that CI does not run (`make crossings`) and the power-up leakage are recorded in
 `doc/design_notes.rst`.
 
