@@ -2,7 +2,6 @@ import sys
 import time
 from pathlib import Path
 
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from kotis import decks, monitor, ngspice, rtl, trim  # noqa: E402
