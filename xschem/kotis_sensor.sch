@@ -25,7 +25,7 @@ T {R_A, 30 units of 5 kohm: with M1 sets the PTAT divider; 1u wide so the node p
 C {sg13g2_pr/rppd.sym} 240 -160 0 0 {name=RA[29:0] w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -190 0 0 {name=l7 lab=nfold,ra[28:0]}
 C {lab_pin.sym} 240 -130 0 0 {name=l8 lab=ra[28:0],node}
-T {M1: triode, about 100 kohm; L near M2's so the thresholds track, L sets the 95 C level} 240 -90 0 0 0.2 0.2 {}
+T {M1: triode, about 100 kohm; L = 8.6u sets the low segment's 95 C level (0.53 V), and is half the first cut's 16.5u, which narrowed that level's spread over the corners} 240 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -20 0 0 {name=M1 l=8.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -50 0 0 {name=l9 lab=node}
 C {lab_pin.sym} 220 -20 0 0 {name=l10 lab=gate1}
