@@ -65,7 +65,13 @@ def _instances(lines):
 
 
 def check_defined(deck_parts, netlist_text):
-    """Raises when an instance reachable from the deck names a subcircuit that nothing defines."""
+    """Raises when an instance reachable from the deck names a subcircuit that nothing defines; returns the names
+    reached."""
+    return set(reached(deck_parts, netlist_text))
+
+
+def reached(deck_parts, netlist_text):
+    """{name: body lines} of every subcircuit that the deck reaches; raises when one is defined nowhere."""
     bodies, top, current = {}, [], None
     text = re.sub(r"\n\s*\+", " ", "\n".join(deck_parts + [netlist_text]))
     for line in text.splitlines():
@@ -95,7 +101,7 @@ def check_defined(deck_parts, netlist_text):
         queue += _instances(bodies[name])
     if missing:
         raise SimulationError(f"no subcircuit for {', '.join(sorted(missing))}: list it under the bench's cell")
-    return seen
+    return {name: bodies[name] for name in sorted(seen)}
 
 
 class Timer:

@@ -3,7 +3,7 @@ import operator
 import os
 from pathlib import Path
 
-from . import decks, ngspice
+from . import decks, ngspice, shared
 from .design import CALIBRATION_C, LOGIC_HIGH, LOGIC_LOW, PITCH_V
 from .search import bisect_crossing, first_true_near, line_root
 from .waves import SimulationError, figure
@@ -15,21 +15,27 @@ AIM_C = 0.2          # half-width of the first bracket around the static estimat
 class Replayer:
     """Decides slots on the transistors, one ngspice run each, in a folder of its own."""
 
-    def __init__(self, folder, vref):
+    def __init__(self, folder, vref, runs=None):
         self.header, self.netlist = ngspice.corner_files()
         self.folder = Path(folder)
         self.vref = vref
         self.timer = ngspice.Timer()
+        self.texts = (self.header.read_text(), self.netlist.read_text(),
+                      {level: (decks.ROOT / level).read_text() for level in decks.LEVELS})
+        self.runs = runs or shared.SharedRuns(shared.run_folder())
         deck = decks.slot_replay(self.header, self.netlist, 27, 1.2, vref, (0, 0), (0, 0), 4)
-        ngspice.check_defined([deck] + [(decks.ROOT / level).read_text() for level in decks.LEVELS],
-                              self.netlist.read_text())
+        ngspice.check_defined([deck, *self.texts[2].values()], self.texts[1])
+
+    def _run(self, deck, name):
+        figures, cpu = self.runs.run(shared.digest(deck, *self.texts), deck, self.folder, name)
+        self.timer.add(cpu)
+        return figures
 
     def decide(self, temperature, vdd, previous, slot, cycles):
         """1 when the comparator reads hot (sensor below the tap) at the end of the slot."""
         deck = decks.slot_replay(self.header, self.netlist, temperature, vdd, self.vref, previous, slot, cycles)
         name = f"replay_{self.timer.runs:04d}"
-        figures, _, cpu = ngspice.run(deck, self.folder, name)
-        self.timer.add(cpu)
+        figures = self._run(deck, name)
         volts = figure(figures, "decision_v")
         if volts > LOGIC_HIGH * vdd:
             return 1
@@ -40,8 +46,7 @@ class Replayer:
     def static(self, temperature, vdd, tap, fold):
         """(vtap, vsense) with the path held on one tap, from an operating point."""
         deck = decks.static_path(self.header, self.netlist, vdd, self.vref, tap, fold, temperature)
-        figures, _, cpu = ngspice.run(deck, self.folder, f"static_{self.timer.runs:04d}")
-        self.timer.add(cpu)
+        figures = self._run(deck, f"static_{self.timer.runs:04d}")
         return figure(figures, "vtap_v"), figure(figures, "vsense_v")
 
     def crossing(self, vdd, tap, fold, near, span=2.0, reach=12.0):
