@@ -157,6 +157,49 @@ Findings
      - moderate
      - The datasheet states the trip shift per 1% of vref.
      - the datasheet's vref table (``make vref``, 0.72 to 1.03 C per 1% over the three corners)
+   * - R4.1
+     - At a 0.9 V vref the preamp's bias, which runs from vref, falls to about 0.82 of its 1.0 V value
+       at tt and 0.75 at ss_cold, so the gain and the offset budget move.
+     - serious
+     - The comparator and offset benches run at 0.9 V at every corner before the ``kotis09`` taps are
+       chosen; a bias tap selected by ``three_segment`` restores the current if the gain falls short.
+     - the preamp gain rows and ``offset_sigma`` of the ``kotis09`` configuration, which does not exist
+       yet (``three_segment`` is pending)
+   * - R4.2
+     - The third cut kept 4.4 of 8 cores busy, so a cap on the longest run alone does not reach the
+       30-minute aim.
+     - serious
+     - Targets of 90 CPU minutes for ``kotis`` and 10 for the build, no run over 10 CPU minutes, and a
+       measured timeline and per-run profile to choose the levers.
+     - the timeline, the profile and the cost table in the design notes' sign-off cost section
+   * - R4.3
+     - The specification asks for LU.b and the wide-line spacing to be measured by a script of the
+       project's own.
+     - serious
+     - None. The kit's own deck in the sign-off run holds LU.b, M1.e, M1.f, the Metal2 to Metal5
+       wide-line rules and TM2.bR, and the project writes no second check (see below).
+     - ``drc`` in ``signoff/kotis_sensor.toml``, and the planted fault of an untied NMOS row
+   * - R4.4
+     - A test tap at the cold segment's own level decides by chance at a 25 C tester, and a stuck
+       ``fold_cold`` reads like a good part below 25 C.
+     - moderate
+     - The test tap lies midway between the cold and low levels at 25 C after the trim.
+     - a ``kotis09`` whole-circuit case at tt and 25 C with ``cal = 11``, and the same case with
+       ``fold_cold`` held low as a planted fault; neither exists yet
+   * - R4.5
+     - A change of ``cal`` moves the fold and the tap inside a plain slot, so the first decision after
+       it may be wrong.
+     - moderate
+     - Every slot of a calibration scan compares the same tap, and ``hot`` is read after the last
+       slot of a scan.
+     - the ``kotis09`` trim searches and logic bench, which do not exist yet
+   * - R4.6
+     - Pruning the ladder to the taps that ``kotis`` uses would cut off ``kotis09``, whose 90 C
+       threshold at ss lies near tap 170.
+     - minor
+     - The ladder keeps all 256 taps.
+     - ``spice/gen_ladder.py`` and ``tests/test_gen_ladder.py``; the ``kotis09`` trip rows once they
+       exist
 
 Handled differently from the specification
 ------------------------------------------
