@@ -25,10 +25,14 @@ xstrobe_gain strobe_gain strobe_source vdd vss sg13g2_buf_1
 xstrobe_low strobe_low strobe_source vdd vss sg13g2_buf_1
 xstrobe_high strobe_high strobe_source vdd vss sg13g2_buf_1
 xstrobe_step strobe_step strobe_source vdd vss sg13g2_buf_1
+xstrobe_far_low strobe_far_low strobe_source vdd vss sg13g2_buf_1
+xstrobe_far_high strobe_far_high strobe_source vdd vss sg13g2_buf_1
 xwire_strobe_gain strobe_gain vss cparasitic c=5f
 xwire_strobe_low strobe_low vss cparasitic c=5f
 xwire_strobe_high strobe_high vss cparasitic c=5f
 xwire_strobe_step strobe_step vss cparasitic c=5f
+xwire_strobe_far_low strobe_far_low vss cparasitic c=5f
+xwire_strobe_far_high strobe_far_high vss cparasitic c=5f
 
 * GAIN COPY
 * The DC sweep moves the common level and, at each level, the tap by 1 mV either way. The tap is
@@ -44,32 +48,115 @@ Vsense_gain_probe sense_gain_probe inn_gain 0
 xgain vdd_meter vss vref_meter en strobe_gain inp_gain inn_gain hot_gain kotis_comparator
 xload_gain hot_gain vss cparasitic c=8f
 
+* INPUT SOURCES
+* The tap reaches the preamp through the string at its middle (62.5 kohm, the largest that it shows), a
+* column gate onto a row bus and a row gate onto vtap, with the fifteen idle gates of each. The sensor
+* output is behind R_D (24 units of 20 um) with the vsense wire.
+.subckt tap_source level vtap vdd vss vref
+xstring level string vss rppd w=0.5e-6 l=120e-6 m=1 b=0
+xcolumn string bus vdd vss vref vss kotis_tgate
+xrow bus vtap vdd vss vref vss kotis_tgate
+xidle_column1 level bus vss vdd vref vss kotis_tgate
+xidle_column2 level bus vss vdd vref vss kotis_tgate
+xidle_column3 level bus vss vdd vref vss kotis_tgate
+xidle_column4 level bus vss vdd vref vss kotis_tgate
+xidle_column5 level bus vss vdd vref vss kotis_tgate
+xidle_column6 level bus vss vdd vref vss kotis_tgate
+xidle_column7 level bus vss vdd vref vss kotis_tgate
+xidle_column8 level bus vss vdd vref vss kotis_tgate
+xidle_column9 level bus vss vdd vref vss kotis_tgate
+xidle_column10 level bus vss vdd vref vss kotis_tgate
+xidle_column11 level bus vss vdd vref vss kotis_tgate
+xidle_column12 level bus vss vdd vref vss kotis_tgate
+xidle_column13 level bus vss vdd vref vss kotis_tgate
+xidle_column14 level bus vss vdd vref vss kotis_tgate
+xidle_column15 level bus vss vdd vref vss kotis_tgate
+xidle_row1 level vtap vss vdd vref vss kotis_tgate
+xidle_row2 level vtap vss vdd vref vss kotis_tgate
+xidle_row3 level vtap vss vdd vref vss kotis_tgate
+xidle_row4 level vtap vss vdd vref vss kotis_tgate
+xidle_row5 level vtap vss vdd vref vss kotis_tgate
+xidle_row6 level vtap vss vdd vref vss kotis_tgate
+xidle_row7 level vtap vss vdd vref vss kotis_tgate
+xidle_row8 level vtap vss vdd vref vss kotis_tgate
+xidle_row9 level vtap vss vdd vref vss kotis_tgate
+xidle_row10 level vtap vss vdd vref vss kotis_tgate
+xidle_row11 level vtap vss vdd vref vss kotis_tgate
+xidle_row12 level vtap vss vdd vref vss kotis_tgate
+xidle_row13 level vtap vss vdd vref vss kotis_tgate
+xidle_row14 level vtap vss vdd vref vss kotis_tgate
+xidle_row15 level vtap vss vdd vref vss kotis_tgate
+xwire_bus bus vss cparasitic c=6f
+xwire_vtap vtap vss cparasitic c=20f
+.ends
+
+.subckt sense_source level vsense vss
+xdrain level vsense vss rppd w=0.5e-6 l=480e-6 m=1 b=0
+xwire_vsense vsense vss cparasitic c=20f
+.ends
+
 * KICKBACK COPIES
-* One copy at each end of the common-mode range. The sensor sits 1 mV above the tap for the first
-* and third strobes and 1 mV below it for the second, and moves 100 ns after a strobe rises, so
-* the residue 31 ns after the falling edge is read on still inputs.
-.param switch_up={first + 100n} switch_down={first + slot + 100n}
+* Each copy sees five strobes. Its sources move 100 ns after a strobe rises, so the residue 31 ns
+* after the falling edge is read on still inputs, and settle for 210 ns before the next.
+.param switch1={first + 100n} switch2={first + slot + 100n} switch3={first + 2*slot + 100n}
+.param switch4={first + 3*slot + 100n}
+
+* The near copies hold the sensor 1 mV above and below the tap at each end of the common-mode range,
+* so the preamp stays linear and the decision is slowest.
 Vtap_low tap_low 0 {level_low}
-Vsense_low sense_low 0 pwl(0 {level_low + difference} {switch_up - 0.5n} {level_low + difference}
-+ {switch_up + 0.5n} {level_low - difference} {switch_down - 0.5n} {level_low - difference}
-+ {switch_down + 0.5n} {level_low + difference})
-xtap_low tap_low inp_low vss rppd w=0.5e-6 l=115e-6 m=1 b=0
-xsense_low sense_low inn_low vss rppd w=0.5e-6 l=480e-6 m=1 b=0
-xwire_inp_low inp_low vss cparasitic c=20f
-xwire_inn_low inn_low vss cparasitic c=20f
+Vsense_low sense_low 0 pwl(0 {level_low + difference}
++ {switch1 - 0.5n} {level_low + difference} {switch1 + 0.5n} {level_low - difference}
++ {switch2 - 0.5n} {level_low - difference} {switch2 + 0.5n} {level_low + difference}
++ {switch3 - 0.5n} {level_low + difference} {switch3 + 0.5n} {level_low - difference}
++ {switch4 - 0.5n} {level_low - difference} {switch4 + 0.5n} {level_low + difference})
+xtap_low tap_low inp_low vdd vss vref tap_source
+xsense_low sense_low inn_low vss sense_source
 xlow vdd vss vref en strobe_low inp_low inn_low hot_low kotis_comparator
 xload_low hot_low vss cparasitic c=8f
 
 Vtap_high tap_high 0 {level_high}
-Vsense_high sense_high 0 pwl(0 {level_high + difference} {switch_up - 0.5n} {level_high + difference}
-+ {switch_up + 0.5n} {level_high - difference} {switch_down - 0.5n} {level_high - difference}
-+ {switch_down + 0.5n} {level_high + difference})
-xtap_high tap_high inp_high vss rppd w=0.5e-6 l=115e-6 m=1 b=0
-xsense_high sense_high inn_high vss rppd w=0.5e-6 l=480e-6 m=1 b=0
-xwire_inp_high inp_high vss cparasitic c=20f
-xwire_inn_high inn_high vss cparasitic c=20f
+Vsense_high sense_high 0 pwl(0 {level_high + difference}
++ {switch1 - 0.5n} {level_high + difference} {switch1 + 0.5n} {level_high - difference}
++ {switch2 - 0.5n} {level_high - difference} {switch2 + 0.5n} {level_high + difference}
++ {switch3 - 0.5n} {level_high + difference} {switch3 + 0.5n} {level_high - difference}
++ {switch4 - 0.5n} {level_high - difference} {switch4 + 0.5n} {level_high + difference})
+xtap_high tap_high inp_high vdd vss vref tap_source
+xsense_high sense_high inn_high vss sense_source
 xhigh vdd vss vref en strobe_high inp_high inn_high hot_high kotis_comparator
 xload_high hot_high vss cparasitic c=8f
+
+* The far copies saturate the preamp as a scan does. The sensor sits near one end of the range and the
+* tap steps across the tap window, from a few LSB to half a volt either side of it. A tap step of half a
+* volt is still settling at the next strobe, so each far copy has a still twin on the same sources
+* with its strobe held low, and the kick is read against the twin.
+.param sense_far_low=0.44 sense_far_high=0.74
+.param far_low0=0.74 far_low1=0.42 far_low2=0.93 far_low3=0.448 far_low4=0.432
+.param far_high0=0.44 far_high1=0.93 far_high2=0.732 far_high3=0.748 far_high4=0.42
+Vtap_far_low tap_far_low 0 pwl(0 {far_low0}
++ {switch1 - 0.5n} {far_low0} {switch1 + 0.5n} {far_low1} {switch2 - 0.5n} {far_low1} {switch2 + 0.5n} {far_low2}
++ {switch3 - 0.5n} {far_low2} {switch3 + 0.5n} {far_low3} {switch4 - 0.5n} {far_low3} {switch4 + 0.5n} {far_low4})
+Vsense_far_low sense_far_low 0 {sense_far_low}
+xtap_far_low tap_far_low inp_far_low vdd vss vref tap_source
+xsense_far_low sense_far_low inn_far_low vss sense_source
+xfar_low vdd vss vref en strobe_far_low inp_far_low inn_far_low hot_far_low kotis_comparator
+xload_far_low hot_far_low vss cparasitic c=8f
+xtap_far_low_still tap_far_low inp_far_low_still vdd vss vref tap_source
+xsense_far_low_still sense_far_low inn_far_low_still vss sense_source
+xfar_low_still vdd vss vref en vss inp_far_low_still inn_far_low_still hot_far_low_still kotis_comparator
+xload_far_low_still hot_far_low_still vss cparasitic c=8f
+
+Vtap_far_high tap_far_high 0 pwl(0 {far_high0}
++ {switch1 - 0.5n} {far_high0} {switch1 + 0.5n} {far_high1} {switch2 - 0.5n} {far_high1} {switch2 + 0.5n} {far_high2}
++ {switch3 - 0.5n} {far_high2} {switch3 + 0.5n} {far_high3} {switch4 - 0.5n} {far_high3} {switch4 + 0.5n} {far_high4})
+Vsense_far_high sense_far_high 0 {sense_far_high}
+xtap_far_high tap_far_high inp_far_high vdd vss vref tap_source
+xsense_far_high sense_far_high inn_far_high vss sense_source
+xfar_high vdd vss vref en strobe_far_high inp_far_high inn_far_high hot_far_high kotis_comparator
+xload_far_high hot_far_high vss cparasitic c=8f
+xtap_far_high_still tap_far_high inp_far_high_still vdd vss vref tap_source
+xsense_far_high_still sense_far_high inn_far_high_still vss sense_source
+xfar_high_still vdd vss vref en vss inp_far_high_still inn_far_high_still hot_far_high_still kotis_comparator
+xload_far_high_still hot_far_high_still vss cparasitic c=8f
 
 * TAP STEP COPY
 * The tap rises by 40 mV as the first strobe falls, behind 240 kohm (string and two gates at
@@ -85,7 +172,7 @@ xstep vdd vss vref en strobe_step inp_step inn_step hot_step kotis_comparator
 xload_step hot_step vss cparasitic c=8f
 
 .csparam first={first} period={period} slot={slot} step_at={step_at} difference={difference}
-.csparam threshold={vdd/2} stop={first + 2*slot + 85n}
+.csparam threshold={vdd/2} stop={first + 4*slot + 85n}
 .csparam level_low={level_low} level_end={level_high + 1m} level_step={(level_high - level_low)/6}
 
 .control
@@ -126,35 +213,49 @@ let input_cap_ff = max(ac1.cap_sense_ff, cap_tap_ff)
 echo "input_cap_ff = $&input_cap_ff"
 
 * TRANSIENT
-* Strobes rise at first, second and third. Each latch is read just before the next strobe and at
+* Strobes rise at first and every slot after. Each latch is read just before the next strobe and at
 * the end of the run.
-save v(strobe_low) v(hot_gain) v(hot_low) v(hot_high) v(hot_step) v(xhigh.pre_p)
-+ v(inp_low) v(inn_low) v(inp_high) v(inn_high) v(inp_step) v(inn_step) i(Vvdd_meter) i(Vvref_meter)
+save v(strobe_low) v(hot_gain) v(hot_low) v(hot_high) v(hot_step) v(hot_far_low) v(hot_far_high)
++ v(inp_low) v(inn_low) v(inp_high) v(inn_high) v(inp_far_low) v(inn_far_low) v(inp_far_high) v(inn_far_high)
++ v(inp_far_low_still) v(inn_far_low_still) v(inp_far_high_still) v(inn_far_high_still)
++ v(xfar_low.pre_p) v(xfar_low.pre_n) v(xfar_high.pre_p) v(xfar_high.pre_n)
++ v(inp_step) v(inn_step) i(Vvdd_meter) i(Vvref_meter)
 tran 0.1n $&stop 0 0.5n
-let second = first + slot
-let third = first + 2*slot
-let reads = vector(3)
-let reads[0] = second - 2.5n
-let reads[1] = third - 2.5n
-let reads[2] = stop - 2n
+let strobes = 5
+let rises = vector(strobes)
+let reads = vector(strobes)
+let round = 0
+while round < strobes
+  let rises[round] = first + round*slot
+  let reads[round] = rises[round] + slot - 2.5n
+  let round = round + 1
+end
+let reads[strobes - 1] = stop - 2n
+let second = rises[1]
+let third = rises[2]
 
 * KICKBACK
-* Residue on each input 31 ns after the second and third strobes fall, against its level just
-* before the strobe rose.
+* Residue on each input 31 ns after each strobe falls, against its level just before the strobe
+* rose, and on the far copies against the still twin.
+let kick_inp_low = v(inp_low)
+let kick_inn_low = v(inn_low)
+let kick_inp_high = v(inp_high)
+let kick_inn_high = v(inn_high)
+let kick_inp_far_low = v(inp_far_low) - v(inp_far_low_still)
+let kick_inn_far_low = v(inn_far_low) - v(inn_far_low_still)
+let kick_inp_far_high = v(inp_far_high) - v(inp_far_high_still)
+let kick_inn_far_high = v(inn_far_high) - v(inn_far_high_still)
 let kick_residue_mv = 0
 let kick_peak_mv = 0
-let rises = vector(2)
-let rises[0] = second
-let rises[1] = third
 let round = 0
-while round < 2
+while round < strobes
   let before = rises[round] - 1n
   let after = rises[round] + period
-  foreach node inp_low inn_low inp_high inn_high
-    meas tran level_before find v($node) at=$&before
-    meas tran level_after find v($node) at=$&after
-    meas tran level_max max v($node) from=$&before to=$&after
-    meas tran level_min min v($node) from=$&before to=$&after
+  foreach input inp_low inn_low inp_high inn_high inp_far_low inn_far_low inp_far_high inn_far_high
+    meas tran level_before find kick_$input at=$&before
+    meas tran level_after find kick_$input at=$&after
+    meas tran level_max max kick_$input from=$&before to=$&after
+    meas tran level_min min kick_$input from=$&before to=$&after
     let kick_residue_mv = max(kick_residue_mv, abs(level_after - level_before) * 1e3)
     let kick_peak_mv = max(kick_peak_mv, max(level_max - level_before, level_before - level_min) * 1e3)
   end
@@ -162,10 +263,13 @@ while round < 2
 end
 echo "kick_residue_mv = $&kick_residue_mv"
 echo "kick_peak_mv = $&kick_peak_mv"
-meas tran pre_max_v max v(xhigh.pre_p) from=$&first to=$&stop
+let pre_far = max(max(v(xfar_low.pre_p), v(xfar_low.pre_n)), max(v(xfar_high.pre_p), v(xfar_high.pre_n)))
+let pre_max_v = vecmax(pre_far)
+echo "pre_max_v = $&pre_max_v"
 
 * DECISION
-* Delay from the strobe to hot at the second strobe (hot rises) and the third (hot falls).
+* Delay from the strobe to hot at the second strobe (hot rises) and the third (hot falls), on the
+* near copies.
 meas tran strobe_second when v(strobe_low)=$&threshold rise=2
 meas tran strobe_third when v(strobe_low)=$&threshold rise=3
 meas tran low_rise when v(hot_low)=$&threshold rise=1 td=$&strobe_second
@@ -181,31 +285,27 @@ let decision_ns = vecmax(delays) * 1e9
 echo "decision_ns = $&decision_ns"
 
 * Each latch must hold the expected decision until it is read, and hot is 1 where the tap lies
-* above the sensor. The gain copy reads 1 throughout, the two kickback copies 0, 1, 0, and the tap
-* step copy 0, then 1.
-let expected_gain = vector(3)
-let expected_gain[0] = 1
-let expected_gain[1] = 1
-let expected_gain[2] = 1
-let expected_kick = vector(3)
-let expected_kick[0] = 0
-let expected_kick[1] = 1
-let expected_kick[2] = 0
-let expected_step = vector(3)
-let expected_step[0] = 0
-let expected_step[1] = 1
-let expected_step[2] = 1
+* above the sensor.
+compose expected_gain values 1 1 1 1 1
+compose expected_near values 0 1 0 1 0
+compose expected_far_low values 1 0 1 1 0
+compose expected_far_high values 0 1 0 1 0
+compose expected_step values 0 1 1 1 1
 let decision_errors = 0
 let round = 0
-while round < 3
+while round < strobes
   let read = reads[round]
   meas tran gain_level find v(hot_gain) at=$&read
   meas tran low_level find v(hot_low) at=$&read
   meas tran high_level find v(hot_high) at=$&read
+  meas tran far_low_level find v(hot_far_low) at=$&read
+  meas tran far_high_level find v(hot_far_high) at=$&read
   meas tran step_level find v(hot_step) at=$&read
   let decision_errors = decision_errors + ((gain_level gt threshold) ne expected_gain[round])
-  let decision_errors = decision_errors + ((low_level gt threshold) ne expected_kick[round])
-  let decision_errors = decision_errors + ((high_level gt threshold) ne expected_kick[round])
+  let decision_errors = decision_errors + ((low_level gt threshold) ne expected_near[round])
+  let decision_errors = decision_errors + ((high_level gt threshold) ne expected_near[round])
+  let decision_errors = decision_errors + ((far_low_level gt threshold) ne expected_far_low[round])
+  let decision_errors = decision_errors + ((far_high_level gt threshold) ne expected_far_high[round])
   let decision_errors = decision_errors + ((step_level gt threshold) ne expected_step[round])
   let round = round + 1
 end
