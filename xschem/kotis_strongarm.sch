@@ -77,3 +77,17 @@ C {lab_pin.sym} 820 120 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 860 150 0 1 {name=l43 lab=dp}
 C {lab_pin.sym} 860 120 0 1 {name=l44 lab=vdd}
 T {minimum} 780 170 0 0 0.2 0.2 {}
+T {KICK CANCELLATION} 140 260 0 0 0.3 0.3 {}
+T {Each input carries a copy of its pair device with source and drain on clk. At each clk edge the copy's channel charge moves against the pair device's, so a saturated preamp passes little kick back to the comparator's inputs.} 140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=MDUMP l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 350 0 1 {name=l45 lab=clk}
+C {lab_pin.sym} 180 380 0 0 {name=l46 lab=inp}
+C {lab_pin.sym} 220 410 0 1 {name=l47 lab=clk}
+C {lab_pin.sym} 220 380 0 1 {name=l48 lab=vss}
+T {as MINP, for an equal and opposite charge} 140 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 380 0 0 {name=MDUMN l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 350 0 1 {name=l49 lab=clk}
+C {lab_pin.sym} 500 380 0 0 {name=l50 lab=inn}
+C {lab_pin.sym} 540 410 0 1 {name=l51 lab=clk}
+C {lab_pin.sym} 540 380 0 1 {name=l52 lab=vss}
+T {matches MINN} 460 430 0 0 0.2 0.2 {}
