@@ -13,9 +13,9 @@ module logic_bench;
     localparam real DRIVE_NS          = 5.0;   // inputs change this long after a falling clock edge
     localparam real GUARD_C           = 3.0;   // flags are judged this far from the model's trip points
     localparam int  SETUP_CYCLES      = 8;
-    localparam int  SCAN_CYCLES       = 33;    // back-to-back scans skip the setup
-    localparam int  LATCH_PHASE       = 32;
-    localparam int  FIRST_VALID_EDGES = 41;
+    localparam int  SCAN_CYCLES       = 35;    // back-to-back scans skip the setup
+    localparam int  LATCH_PHASE       = 34;
+    localparam int  FIRST_VALID_EDGES = 43;
     localparam int  CAL_HIGH_BASE     = 102;
     localparam int  CAL_LOW_BASE      = 52;
     localparam int  PRINT_LIMIT       = 40;
@@ -90,23 +90,23 @@ module logic_bench;
     function automatic int slot_loaded(input int phase);
         case (phase)
             0:       return 0;
-            6:       return 1;
-            11:      return 2;
-            16:      return 3;
-            22:      return 4;
-            27:      return 5;
+            7:       return 1;
+            12:      return 2;
+            17:      return 3;
+            24:      return 4;
+            29:      return 5;
             default: return -1;
         endcase
     endfunction
 
     function automatic int slot_strobed(input int phase);
         case (phase)
-            5:       return 0;
-            10:      return 1;
-            15:      return 2;
-            21:      return 3;
-            26:      return 4;
-            31:      return 5;
+            6:       return 0;
+            11:      return 1;
+            16:      return 2;
+            23:      return 3;
+            28:      return 4;
+            33:      return 5;
             default: return -1;
         endcase
     endfunction

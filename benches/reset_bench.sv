@@ -88,7 +88,7 @@ module reset_bench;
 
     task automatic scans_at(input real temp, input int count);
         temp_c = temp;
-        wait_cycles(41 + 33 * (count - 1));
+        wait_cycles(43 + 35 * (count - 1));
     endtask
 
     initial begin

@@ -149,7 +149,8 @@ inside the IP) and starts 8 cycles of setup. Six slots follow, then one cycle th
 ``valid``. Each slot sets the fold and one ladder tap at its first edge, lets both inputs settle and strobes the
 comparator in the high phase of its last cycle. The decision is taken on the strobe's falling edge. The three
 high thresholds run first with the fold released, then the three low ones with the fold asserted. The two slots
-in which the fold moves have one cycle more.
+in which the fold moves have two cycles more, because the sensor settles more slowly after a fold step than
+either input after a tap step.
 
 .. list-table:: Slots of one scan, in cycles of clk counted from the first edge that sees ``en`` high
    :header-rows: 1
@@ -165,12 +166,12 @@ in which the fold moves have one cycle more.
      - 80 C
    * - Cycles
      - 1 to 8
-     - 9 to 14
-     - 15 to 19
-     - 20 to 24
-     - 25 to 30
-     - 31 to 35
-     - 36 to 40
+     - 9 to 15
+     - 16 to 20
+     - 21 to 25
+     - 26 to 32
+     - 33 to 37
+     - 38 to 42
    * - fold
      - 0
      - 0
@@ -181,20 +182,20 @@ in which the fold moves have one cycle more.
      - 1
    * - Strobe in cycle
      -
-     - 14
-     - 19
-     - 24
-     - 30
-     - 35
-     - 40
+     - 15
+     - 20
+     - 25
+     - 32
+     - 37
+     - 42
 
-Cycle 41 latches the flags and raises ``valid``. The fold stays asserted through it and is released at the first
+Cycle 43 latches the flags and raises ``valid``. The fold stays asserted through it and is released at the first
 edge of the next scan's 90 C slot.
 
 From ``en`` at the pin to ``valid`` the scan takes 2.534 us at every corner with the controller co-simulated
 (17 runs) and 2.531 to 2.532 us with the routed controller in transistors (three corners, clean-clone sign-off
-run of commit 29f9131). The specification allows 3 us. Back-to-back scans skip the setup, so the flags refresh every 33
-cycles (2.06 us) while ``en`` stays high.
+run of commit 29f9131). The specification allows 3 us. Back-to-back scans skip the setup, so the flags refresh every 35
+cycles (2.19 us) while ``en`` stays high.
 
 .. figure:: kotis_scan.png
 
@@ -235,7 +236,7 @@ The procedure:
 1. Hold the die at 95 C with vref at 1.0 V and vdd at 1.2 V. Release ``rst_n``, set ``fold_trim`` to 0 and
    ``cal`` to 01, and raise ``en``.
 2. Search ``trim`` for the first code at which ``hot`` reads 1. Larger codes raise the tap, so the answer is
-   monotonic and a bisection serves. After each change of code, wait one scan period (33 cycles) before reading
+   monotonic and a bisection serves. After each change of code, wait one scan period (35 cycles) before reading
    ``hot``, so that at least one whole slot has compared the new tap.
 3. Set ``cal`` to 10 and search ``fold_trim`` from -8 to +7 in the same way.
 4. Set ``cal`` to 00 and keep both codes. The flags hold while ``cal`` is set, and the first whole scan after it

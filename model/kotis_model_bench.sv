@@ -30,7 +30,7 @@ module kotis_model_bench;
 
     localparam real PERIOD_NS      = 62.5;
     localparam real CALIBRATION_C  = 95.0;
-    localparam int  SCAN_CYCLES    = 60;  // en to valid is 41 cycles; more means the scan never ended
+    localparam int  SCAN_CYCLES    = 60;  // en to valid is 43 cycles; more means the scan never ended
     localparam int  CAL_CYCLES     = 45;  // calibration raises no valid, so it runs a whole scan's time
 
     real        temp_c = 27.0;

@@ -42,7 +42,7 @@ module kotis_ctrl (
     localparam logic [2:0] SETUP     = 3'd7;
 
     localparam logic [2:0] SETUP_LAST = 3'd7;  // 8 cycles of setup
-    localparam logic [2:0] FOLD_LAST  = 3'd5;  // 6 cycles where the fold moves
+    localparam logic [2:0] FOLD_LAST  = 3'd6;  // 7 cycles where the fold moves
     localparam logic [2:0] SLOT_LAST  = 3'd4;  // 5 cycles in the other slots
 
     logic       active;   // scan running, analog blocks powered

@@ -87,8 +87,8 @@ def test_broken_netlist_does_not_compile(tmp_path):
 
 # DECK
 
-TIMING = rtl.SlotTiming(thresholds=(90, 100, 110, 60, 70, 80), slot_cycles=(6, 5, 5, 6, 5, 5),
-                        strobe_cycles=(14, 19, 24, 30, 35, 40), power_cycle=1, valid_cycle=41, scan_cycles=33)
+TIMING = rtl.SlotTiming(thresholds=(90, 100, 110, 60, 70, 80), slot_cycles=(7, 5, 5, 7, 5, 5),
+                        strobe_cycles=(15, 20, 25, 32, 37, 42), power_cycle=1, valid_cycle=43, scan_cycles=35)
 
 
 @pytest.fixture(scope="module")

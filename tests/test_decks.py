@@ -5,8 +5,8 @@ import pytest
 
 from kotis import decks, rtl
 
-TIMING = rtl.SlotTiming(thresholds=(90, 100, 110, 60, 70, 80), slot_cycles=(6, 5, 5, 6, 5, 5),
-                        strobe_cycles=(14, 19, 24, 30, 35, 40), power_cycle=1, valid_cycle=41, scan_cycles=33)
+TIMING = rtl.SlotTiming(thresholds=(90, 100, 110, 60, 70, 80), slot_cycles=(7, 5, 5, 7, 5, 5),
+                        strobe_cycles=(15, 20, 25, 32, 37, 42), power_cycle=1, valid_cycle=43, scan_cycles=35)
 
 
 def level(deck, net):
@@ -31,5 +31,5 @@ def test_controller_comes_from_the_netlist():
 def test_two_scans_run_one_scan_period_longer():
     _, enable, one = decks.whole_circuit(Path("h"), Path("c"), TIMING, 95, 1.2, 1.0, 64, 0)
     _, _, two = decks.whole_circuit(Path("h"), Path("c"), TIMING, 95, 1.2, 1.0, 64, 0, scans=2)
-    assert one - enable == pytest.approx(42 * decks.PERIOD)
-    assert two - one == pytest.approx(33 * decks.PERIOD)
+    assert one - enable == pytest.approx(44 * decks.PERIOD)
+    assert two - one == pytest.approx(35 * decks.PERIOD)

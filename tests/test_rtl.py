@@ -109,11 +109,11 @@ def test_unknown_threshold_or_code_raises(table):
 def test_slot_timing(table):
     timing = table.timing
     assert timing.thresholds == (90, 100, 110, 60, 70, 80)
-    assert timing.slot_cycles == (6, 5, 5, 6, 5, 5)
-    assert timing.strobe_cycles == (14, 19, 24, 30, 35, 40)
+    assert timing.slot_cycles == (7, 5, 5, 7, 5, 5)
+    assert timing.strobe_cycles == (15, 20, 25, 32, 37, 42)
     assert timing.power_cycle == 1
-    assert timing.valid_cycle == 41
-    assert timing.scan_cycles == 33
+    assert timing.valid_cycle == 43
+    assert timing.scan_cycles == 35
 
 
 # BROKEN OUTPUT

@@ -12,7 +12,7 @@ SLOPE_TAPS_PER_C = 1.6  # 3.2 mV/C over a 2 mV pitch
 
 
 class Table:
-    timing = SimpleNamespace(thresholds=(90, 100, 110, 60, 70, 80), slot_cycles=(6, 5, 5, 6, 5, 5))
+    timing = SimpleNamespace(thresholds=(90, 100, 110, 60, 70, 80), slot_cycles=(7, 5, 5, 7, 5, 5))
 
     def slot(self, threshold, trim, fold_trim):
         low = threshold < 90
