@@ -1,4 +1,6 @@
+import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -7,6 +9,7 @@ from kotis.rtl import RtlError, parse_output, run_bench, tap_table
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "kotis_ctrl.sv"
+PERIOD_NS = 62.5
 BASE_NAMES = {"90C": 90, "100C": 100, "110C": 110, "60C": 60, "70C": 70, "80C": 80}
 LOW_THRESHOLDS = (60, 70, 80)
 
@@ -114,6 +117,23 @@ def test_slot_timing(table):
     assert timing.power_cycle == 1
     assert timing.valid_cycle == 43
     assert timing.scan_cycles == 35
+
+
+def settling_rows():
+    rows = tomllib.loads((ROOT / "signoff" / "kotis.toml").read_text())["spec"]
+    return {row["name"]: row["max"] for row in rows if "settling" in row["name"]}
+
+
+def test_settling_budgets_follow_the_slot_lengths(table):
+    timing = table.timing
+    budget = lambda periods: math.floor(0.75 * periods * PERIOD_NS)
+    plain = budget(min(timing.slot_cycles) - 1)
+    fold = budget(max(timing.slot_cycles) - 1)
+    rows = settling_rows()
+    assert (plain, fold) == (187, 281)
+    assert rows["ladder_settling"] == rows["sense_settling"] == plain
+    assert rows["ladder_settling_fold"] == rows["fold_settling"] == fold
+    assert rows["startup_settling"] <= budget(timing.strobe_cycles[0] - timing.power_cycle)
 
 
 # BROKEN OUTPUT
