@@ -3,7 +3,7 @@ KOTIS datasheet
 
 KOTIS is a thermal trip monitor for one processor core on IHP SG13G2. It compares a folded
 triode-and-resistor temperature sensor, one threshold at a time, with the taps of an rppd ladder, and latches
-six flags at 60, 70, 80, 90, 100 and 110 C. A scan takes 41 cycles of a 16 MHz clock (2.53 us from ``en`` to
+six flags at 60, 70, 80, 90, 100 and 110 C. A scan takes 43 cycles of a 16 MHz clock (2.66 us from ``en`` to
 ``valid``) and repeats without pause while ``en`` is high. One trim word, found at 95 C through the IP's own
 calibration mode, places every trip point within ±3 C of its threshold. The sensor core and the ladder run from
 a 1.0 V reference rail, and the comparator and the logic from the 1.08 to 1.32 V supply.
@@ -192,10 +192,9 @@ either input after a tap step.
 Cycle 43 latches the flags and raises ``valid``. The fold stays asserted through it and is released at the first
 edge of the next scan's 90 C slot.
 
-From ``en`` at the pin to ``valid`` the scan takes 2.534 us at every corner with the controller co-simulated
-(17 runs) and 2.531 to 2.532 us with the routed controller in transistors (three corners, clean-clone sign-off
-run of commit 29f9131). The specification allows 3 us. Back-to-back scans skip the setup, so the flags refresh every 35
-cycles (2.19 us) while ``en`` stays high.
+From ``en`` at the pin to ``valid`` the scan takes 2.6585 us at tt and 95 C with the controller co-simulated
+(``signoff sim signoff/kotis.toml scan --corner tt --at temp=95``). The specification allows 3 us. Back-to-back
+scans skip the setup, so the flags refresh every 35 cycles (2.19 us) while ``en`` stays high.
 
 .. figure:: kotis_scan.png
 
@@ -394,11 +393,11 @@ and 1.2 V and then held at the corner's supply.
      - Run
    * - Scan time, ``en`` to ``valid``, controller co-simulated, us
      - at most 3
-     - 2.534
-     - 2.534
-     - 2.534
+     - 2.6585
+     -
+     -
      - schematic
-     - C
+     - D
    * - Flag errors at -20, 75, 95 and 110 C
      - 0
      - 0
@@ -477,31 +476,31 @@ and 1.2 V and then held at the corner's supply.
      - schematic
      - B
    * - vtap settling, 70 mV step, fold slot, ns (project row)
-     - at most 234
-     - 122
-     - 157
-     - 94
+     - at most 281
+     - 149
+     - 190
+     - 109
      - schematic
      - B
    * - vsense settling after the tap step's kick, plain slot, ns (project row)
      - at most 187
-     - 107
-     - 115
-     - 98
+     - 126
+     - 137
+     - 113
      - schematic
      - B
    * - vsense settling after the fold step, ns (project row)
-     - at most 234
-     - 160
-     - 221
-     - 133
+     - at most 281
+     - 215
+     - 276
+     - 179
      - schematic
      - B
    * - First slot after enable, both inputs, ns (project row)
      - at most 609
-     - 235
-     - 320
-     - 199
+     - 302
+     - 421
+     - 256
      - schematic
      - B
    * - Floating vdd with vref up and vdd off, mV (project row)
@@ -524,7 +523,10 @@ Runs:
 - B: ``signoff sim signoff/kotis.toml ladder comparator tgate powerup --corner tt,ss_cold,ff_hot``. The ladder
   bench holds the extracted sensor with the rest on the schematic.
 - C: the clean-clone sign-off run of ``.ci/run`` on commit 29f9131 (scan bench at four temperatures at each
-  corner and five more at tt, power bench at each corner, offset and static trip benches with 30 samples).
+  corner and five more at tt, power bench at each corner, offset and static trip benches with 30 samples). Its
+  scans are those of the controller with six-cycle fold slots, 41 cycles from ``en`` to ``valid``.
+- D: ``signoff sim signoff/kotis.toml scan --corner tt --at temp=95``, the controller with seven-cycle fold
+  slots.
 
 Controller
 ----------
@@ -817,7 +819,7 @@ changed the following.
        in the low segment.
    * - Scan
      - 128 us every 8 ms (Section III)
-     - 41 cycles at 16 MHz, 2.53 us, repeated while ``en`` is high
+     - 43 cycles at 16 MHz, 2.66 us, repeated while ``en`` is high
      - The specification's 3 us scan.
 
 Figures

@@ -157,6 +157,15 @@ Findings
      - moderate
      - The datasheet states the trip shift per 1% of vref.
      - the datasheet's vref table (``make vref``, 0.72 to 1.03 C per 1% over the three corners)
+   * - R5.1
+     - vsense carried no wire load in the whole-circuit netlist while vtap had 20 fF. With 50 fF on vsense
+       the fold step settled in 258 ns at ss_cold and -20 C against the 234 ns of a six-cycle fold slot.
+     - serious
+     - Every net between the blocks of the analog path carries its estimated wire load (vsense 50 fF), and
+       the fold slots have seven cycles, so the strobe comes six periods after the fold moves (281 ns of
+       budget, 43 cycles from en to valid, 2.66 us).
+     - ``fold_settling``, ``ladder_settling_fold`` and ``startup_settling`` on the ladder bench with the
+       loads, every corner; ``scan_time``
 
 Handled differently from the specification
 ------------------------------------------

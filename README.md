@@ -35,7 +35,10 @@ The three-segment version for a 0.9 V rail is not built yet (`signoff/pending`).
 ## Results
 
 The figures come from the sign-off run of `.ci/run` on a clean clone of commit 29f9131 on 2026-12-24 (40.7 minutes
-on 8 cores, 178.7 CPU minutes; SIGNOFF PASS for both `signoff/kotis.toml` and `signoff/kotis_sensor.toml`).
+on 8 cores, 178.7 CPU minutes; SIGNOFF PASS for both `signoff/kotis.toml` and `signoff/kotis_sensor.toml`),
+whose controller took 41 cycles from en to valid. The settling rows and the co-simulated scan time are those of
+the fold slots of seven cycles with the wire loads of the whole-circuit netlist, from single-bench runs
+(`signoff sim signoff/kotis.toml ladder` at each corner, `scan --corner tt --at temp=95`).
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 110 C, bcs passives).
 "Extracted" rows simulate the drawn sensor core's extraction with nothing else in the bench; "schematic" rows hold
 undrawn blocks too (the ladder, the comparator and the controller are schematic or kit cells).
@@ -49,7 +52,7 @@ undrawn blocks too (the ladder, the comparator and the controller are schematic 
 | Smallest local slope, low and high segment (project rows) | at least 2.0 mV/C | 2.77 and 3.09 mV/C | 2.34 mV/C (ss_cold, low) | extracted |
 | Trip accuracy after the 95 C trim | at most 3 C | 0.44 C | 0.69 C (ff_hot) | schematic |
 | Trim step, either field | at most 1 C | 0.65 C | 0.65 C (ff_hot) | schematic |
-| Scan time, en to valid, routed controller co-simulated | at most 3 us | 2.534 us | 2.534 us (17 runs) | schematic |
+| Scan time, en to valid, routed controller co-simulated | at most 3 us | 2.6585 us at 95 C | | schematic |
 | Flag errors, -20, 75, 95 and 110 C, every corner | 0 | 0 | 0 | schematic |
 | Flag errors, 55, 65, 85, 105 and 114 C, tt | 0 | 0 | | schematic |
 | Supply current, both rails, routed controller in transistors | at most 40 uA at tt | 28.79 uA at 27 C | | schematic |
@@ -67,10 +70,10 @@ figure is the worse of the two at tt.
 | Flag errors and scan time, routed controller in transistors | 0, at most 3 us | 0, 2.531 us | 0, 2.532 us | schematic |
 | Largest trip error, sensor and ladder mismatch, 30 samples trimmed again | at most 3 C | 0.61 C (tt only) | | schematic |
 | vtap settling, 40 mV step, plain slot | at most 187 ns | 103 ns | 124 ns (ss_cold, 110 C) | schematic |
-| vtap settling, 70 mV step, fold slot | at most 234 ns | 122 ns | 157 ns (ss_cold, 110 C) | schematic |
-| vsense settling, plain slot (the tap step's kick) | at most 187 ns | 107 ns | 115 ns (ss_cold, 110 C) | schematic |
-| vsense settling, fold slot | at most 234 ns | 160 ns | 221 ns (ss_cold, -20 C) | schematic |
-| First slot after enable, both inputs | at most 609 ns | 235 ns | 320 ns (ss_cold, -20 C) | schematic |
+| vtap settling, 70 mV step, fold slot | at most 281 ns | 149 ns | 190 ns (ss_cold, 110 C) | schematic |
+| vsense settling, plain slot (the tap step's kick) | at most 187 ns | 126 ns | 137 ns (ss_cold, 110 C) | schematic |
+| vsense settling, fold slot | at most 281 ns | 215 ns | 276 ns (ss_cold, -20 C) | schematic |
+| First slot after enable, both inputs | at most 609 ns | 302 ns | 421 ns (ss_cold, -20 C) | schematic |
 | Preamp gain, 0.42 to 0.75 V | at least 8 | 29.5 | 20.9 (ff_hot); 18.8 at ff_hot with 1.08 V | schematic |
 | Kick residue on the inputs, 31 ns after the strobe | at most 0.1 mV | 0.023 mV | 0.026 mV (ff_hot) | schematic |
 | Transmission gate on-resistance, 0.40 to 0.95 V | at most 100 kohm | 31.3 kohm | 79.6 kohm (ss_cold) | schematic |
