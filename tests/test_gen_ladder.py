@@ -83,3 +83,52 @@ def test_one_inverter_for_each_select_line():
     assert inputs == sorted([f"row[{r}]" for r in range(16)] + [f"col[{c}]" for c in range(16)])
     assert all(line[1] == line[2].replace("[", "_b[") and line[3:] == ["vdd", "vss", "sg13g2_inv_1"]
                for line in inverters)
+
+
+# IDLE LEVEL
+
+def idle_devices():
+    return {line[1]: line for line in (line.split() for line in LINES) if line and re.fullmatch(r"XP(B\d+|T)", line[0])}
+
+
+def nets_held_while_disabled():
+    """Nets that reach vref through resistors and idle devices while en is low and every select is off."""
+    links = [(line[1], line[2]) for line in instances("XR")]
+    links += [(line[1], line[3]) for line in idle_devices().values()]
+    reached, frontier = {"vref"}, ["vref"]
+    while frontier:
+        net = frontier.pop()
+        for a, b in links:
+            for near, far in ((a, b), (b, a)):
+                if near == net and far not in reached:
+                    reached.add(far)
+                    frontier.append(far)
+    return reached
+
+
+def test_idle_devices_hold_every_bus_and_vtap_at_vref():
+    devices = idle_devices()
+    assert sorted(devices) == sorted([f"bus{r}" for r in range(16)] + ["vtap"])
+    for line in devices.values():
+        assert line[2:6] == ["en", "vref", "vref", "sg13_lv_pmos"]
+        assert line[6:] == ["w=0.15u", "l=0.13u", "ng=1", "m=1"]
+
+
+def test_no_net_of_the_string_or_switches_floats_while_disabled():
+    switched = {word for line in instances("XS") + instances("XB") for word in line[1:3]}
+    assert len(switched) == 256 + 16 + 1
+    assert switched - nets_held_while_disabled() == set()
+
+
+def test_planted_tgate_fault_still_applies(tmp_path):
+    patch = ROOT / "tests" / "faults" / "tgate_well_on_vdd.patch"
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "gen_ladder.py").write_text((ROOT / "spice" / "gen_ladder.py").read_text())
+    applied = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout
+    faulty = subprocess.run([sys.executable, "spice/gen_ladder.py"], cwd=tmp_path, capture_output=True,
+                            text=True, check=True).stdout
+    wells = {line.split()[5] for line in faulty.splitlines() if re.match(r"XS\d", line)}
+    assert wells == {"vdd"}
