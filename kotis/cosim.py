@@ -88,8 +88,7 @@ def gate_tap_table(netlist, folder):
     """The controller's tap table and slot timing from the gate netlist in Icarus, by the RTL's own bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    bench = folder / "tap_table_bench.sv"
-    bench.write_text(rtl.bench_source())
+    bench = rtl.bench_file(Path(__file__).resolve().parents[1])
     image = folder / "tap_table_bench.vvp"
     command = ["iverilog", "-g2012", "-s", "tap_table_bench", "-o", str(image), str(bench), str(netlist),
                *map(str, kit_files())]

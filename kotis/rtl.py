@@ -7,84 +7,12 @@ from pathlib import Path
 from .design import THRESHOLDS_C
 
 RTL = "rtl/kotis_ctrl.sv"
+BENCH = "benches/tap_table_bench.sv"
 CAL_MODES = {"high": 1, "low": 2}
 TRIMS = range(128)
 FOLD_TRIMS = range(-8, 8)
-SLOTS = 6
+SLOTS = 6  # as in the bench
 TRACE_SCANS = SLOTS + 1
-
-# The bench raises en just after rising edge 0 and numbers cycle k from edge k to edge k+1.
-# Strobe is sampled in the high phase and the selects at the end of each cycle; scan j of the
-# trace holds decision high in slot j alone, so the flags name each slot's threshold.
-BENCH = """\
-`timescale 1ns/1ps
-module tap_table_bench;
-    logic        clk = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        en = 1'b0;
-    logic [1:0]  cal = 2'b00;
-    logic [6:0]  trim = 7'd64;
-    logic [3:0]  fold_trim = 4'd0;
-    logic        decision = 1'b0;
-    logic        pwr_en, fold, strobe, valid, hot;
-    logic [15:0] row, col;
-    logic [5:0]  flag;
-
-    kotis_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .cal(cal), .trim(trim), .fold_trim(fold_trim),
-        .decision(decision), .pwr_en(pwr_en), .fold(fold), .row(row), .col(col),
-        .strobe(strobe), .flag(flag), .valid(valid), .hot(hot)
-    );
-
-    always #5 clk = ~clk;
-
-    integer cycle = 0;
-    integer strobes = 0;
-    integer mode = 0;
-    integer trim_code = 0;
-    integer fold_code = 0;
-    logic   tracing = 1'b1;
-
-    always @(posedge strobe) begin
-        decision = tracing && (strobes % SLOTS == strobes / SLOTS);
-        if (!tracing)
-            $display("S %0d %0d %0d %0d %b %b %b", mode, trim_code, fold_code, strobes % SLOTS, row, col, fold);
-        strobes = strobes + 1;
-    end
-
-    initial begin
-        #1 rst_n = 1'b0;
-        #20 rst_n = 1'b1;
-
-        // TRACE
-        @(posedge clk);
-        #1 en = 1'b1;
-        repeat (SETUP_GUESS + TRACE_SCANS * SCAN_GUESS) begin
-            #1 $display("T %0d %b %b", cycle, strobe, pwr_en);
-            #7 $display("U %0d %b %b %b %b %b %b", cycle, fold, row, col, valid, flag, hot);
-            @(posedge clk);
-            cycle = cycle + 1;
-        end
-
-        // TABLE
-        en = 1'b0;
-        tracing = 1'b0;
-        repeat (3) @(posedge clk);
-        for (mode = 0; mode < 3; mode = mode + 1)
-            for (trim_code = 0; trim_code < 128; trim_code = trim_code + 1)
-                for (fold_code = -8; fold_code < 8; fold_code = fold_code + 1) begin
-                    cal = mode;
-                    trim = trim_code;
-                    fold_trim = fold_code;
-                    strobes = 0;
-                    en = 1'b1;
-                    repeat (SLOTS) @(negedge strobe);
-                end
-        $display("END");
-        $finish(0);
-    end
-endmodule
-"""
 
 
 class RtlError(RuntimeError):
@@ -238,26 +166,22 @@ def parse_output(text):
     return TapTable(slots, calibration, timing)
 
 
-def bench_source():
-    scan_guess = 40
-    return (
-        BENCH.replace("SETUP_GUESS", str(scan_guess))
-        .replace("TRACE_SCANS", str(TRACE_SCANS))
-        .replace("SCAN_GUESS", str(scan_guess))
-        .replace("SLOTS", str(SLOTS))
-    )
+def bench_file(root):
+    bench = Path(root) / BENCH
+    if not bench.is_file():
+        raise RtlError(f"{bench} not found")
+    return bench
 
 
 def run_bench(root):
     rtl = Path(root) / RTL
     if not rtl.is_file():
         raise RtlError(f"{rtl} not found")
+    bench = bench_file(root)
     with tempfile.TemporaryDirectory(prefix="kotis-rtl-") as folder:
-        bench = Path(folder) / "tap_table_bench.sv"
         image = Path(folder) / "tap_table_bench.vvp"
-        bench.write_text(bench_source())
         compiled = subprocess.run(
-            ["iverilog", "-g2012", "-o", str(image), str(bench), str(rtl)],
+            ["iverilog", "-g2012", "-s", "tap_table_bench", "-o", str(image), str(bench), str(rtl)],
             capture_output=True, text=True, timeout=120,
         )
         if compiled.returncode != 0:

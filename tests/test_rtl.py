@@ -3,10 +3,12 @@ from pathlib import Path
 
 import pytest
 
+from kotis import rtl
 from kotis.rtl import RtlError, parse_output, run_bench, tap_table
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "kotis_ctrl.sv"
+BENCH = ROOT / "benches" / "tap_table_bench.sv"
 BASE_NAMES = {"90C": 90, "100C": 100, "110C": 110, "60C": 60, "70C": 70, "80C": 80}
 LOW_THRESHOLDS = (60, 70, 80)
 
@@ -22,14 +24,28 @@ def expected_tap(base, trim, fold_trim):
     return min(255, max(0, base + trim - 64 + fold_trim))
 
 
+def edited_copy(tmp_path, text, bench=True):
+    """A project root in tmp_path with the controller's text and, unless told otherwise, the tap table bench."""
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "kotis_ctrl.sv").write_text(text)
+    if bench:
+        (tmp_path / "benches").mkdir()
+        (tmp_path / "benches" / "tap_table_bench.sv").write_text(BENCH.read_text())
+    return tmp_path
+
+
 def with_bases(tmp_path, **bases):
     text = RTL.read_text()
     for name, value in bases.items():
         text, count = re.subn(rf"(BASE_{name}\s*=\s*)8'd\d+", rf"\g<1>8'd{value}", text)
         assert count == 1
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "rtl" / "kotis_ctrl.sv").write_text(text)
-    return tmp_path
+    return edited_copy(tmp_path, text)
+
+
+def bench_parameter(name):
+    found = re.findall(rf"localparam int\s+{name}\s*=\s*([^;]+);", BENCH.read_text())
+    assert len(found) == 1, f"{name} in the tap table bench"
+    return found[0].strip()
 
 
 @pytest.fixture(scope="module")
@@ -116,6 +132,26 @@ def test_slot_timing(table):
     assert timing.scan_cycles == 33
 
 
+def test_longer_fold_slots_fit_the_trace(tmp_path):
+    text, count = re.subn(r"(FOLD_LAST\s*=\s*)3'd5", r"\g<1>3'd6", RTL.read_text())
+    assert count == 1
+    timing = tap_table(edited_copy(tmp_path, text)).timing
+    assert timing.slot_cycles == (7, 5, 5, 7, 5, 5)
+    assert timing.strobe_cycles == (15, 20, 25, 32, 37, 42)
+    assert timing.valid_cycle == 43
+    assert timing.scan_cycles == 35
+
+
+def test_bench_and_parser_agree_on_the_slots():
+    assert int(bench_parameter("SLOTS")) == rtl.SLOTS
+    assert bench_parameter("TRACE_SCANS") == "SLOTS + 1" and rtl.TRACE_SCANS == rtl.SLOTS + 1
+
+
+def test_trace_covers_seven_long_scans():
+    traced = int(bench_parameter("SETUP_CYCLES")) + rtl.TRACE_SCANS * int(bench_parameter("SCAN_CYCLES"))
+    assert traced >= 8 + rtl.TRACE_SCANS * 43
+
+
 # BROKEN OUTPUT
 
 def test_missing_slot_line_raises(output):
@@ -163,10 +199,13 @@ def test_garbled_line_raises(output):
 
 
 def test_failed_compile_raises(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "rtl" / "kotis_ctrl.sv").write_text(RTL.read_text().replace("endmodule", "", 1))
     with pytest.raises(RtlError, match="iverilog"):
-        tap_table(tmp_path)
+        tap_table(edited_copy(tmp_path, RTL.read_text().replace("endmodule", "", 1)))
+
+
+def test_missing_bench_raises(tmp_path):
+    with pytest.raises(RtlError, match="tap_table_bench.sv not found"):
+        tap_table(edited_copy(tmp_path, RTL.read_text(), bench=False))
 
 
 def test_missing_rtl_raises(tmp_path):
