@@ -1,5 +1,6 @@
 Design review
-======
+=============
+
 The plan was reviewed in one round before any circuit work: the specification, the plan and the locked limits
 were read in three passes, each hunting one kind of failure (ordinary operation, limits and mode changes, the
 budgets) by reading and arithmetic only. Each of its findings (DR1 to DR10) was fixed in the plan before the
@@ -199,7 +200,6 @@ Findings
      - The ladder keeps all 256 taps.
      - ``spice/gen_ladder.py`` and ``tests/test_gen_ladder.py``; the ``kotis09`` trip rows once they
        exist
-=======
    * - R5.1
      - vsense carried no wire load in the whole-circuit netlist while vtap had 20 fF. With 50 fF on vsense
        the fold step settled in 258 ns at ss_cold and -20 C against the 234 ns of a six-cycle fold slot.
