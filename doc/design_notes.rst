@@ -585,3 +585,184 @@ Routed controller in the power bench
    tree toggles every cycle, and the second cut's netlist had no tree. The current budget booked 7 uA for the
    logic. Run alone over 3 us, the routed controller with its port buffers still in drew 10.7 uA against 7.0 uA
    for the synthesised netlist (a scratch run of the controller alone, outside CI).
+
+Sign-off cost of the fourth cut
+-------------------------------
+
+The third cut signed off in 170.5 CPU minutes and 37.2 minutes on 8 cores (clean clone of 60012f2). The fourth
+cut's targets are 90 CPU minutes for ``signoff/kotis.toml``, 20 minutes for the whole ``.ci/run`` on 8 cores and
+no simulation over 10 CPU minutes, with the same corners, temperatures, samples, rows and faults. We measured
+first and chose the levers from the figures.
+
+Timeline before the changes
+   A clean clone of a08b476 was run as CI runs it, and every process under it was sampled every 2 s (start, end
+   and CPU time of each simulation). The machine was shared: three design tasks and the profile runs below ran
+   beside it at nice 19, with their scheduler group at nice 19 as well, so that they took idle cycles only. The
+   sign-off's own runs took 10 to 25% more CPU time than in the 60012f2 run (scans 187 to 262 s against 147 to
+   190 s), so the CPU figures of this run are high, but the order of events is the sign-off's own.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Runs (minutes from the start)
+        - Start
+        - End
+        - CPU minutes
+      * - build (netlists, ladder, flow, layout) and the 247 unit tests
+        - 0
+        - 2.4
+        - 1.8
+      * - trip, three corners
+        - 2.4
+        - 12.1 to 12.5
+        - 22.2
+      * - scan, first eight (tt at -20, 75, 95 and 110 C, ss_cold at -20 C, then ss_cold and ff_hot)
+        - 2.4 to 8.2
+        - 7.6 to 14.4
+        - 42.4
+      * - scan, last nine (ff_hot at 95 and 110 C, the five extra tt temperatures)
+        - 12.2 to 14.6
+        - 19.1 to 20.5
+        - 42.8
+      * - power, tt
+        - 12.7
+        - 39.4
+        - 24.6, stopped by the bench's 25-minute limit
+      * - offset and static trip, 30 samples each, flow and logic benches
+        - 19.1
+        - 19.9
+        - 5.6
+      * - model, tt
+        - 19.9
+        - 28.8
+        - 7.4
+      * - ladder, six runs
+        - 19.9
+        - 22.5
+        - 9.7
+      * - powerup and comparator
+        - 21.9
+        - 23.5
+        - 0.5
+      * - power, ss_cold and ff_hot
+        - 23.5
+        - 47.3 and 47.9
+        - 47.8
+      * - the three planted faults, then ``signoff/kotis_sensor.toml``
+        - 48.0
+        - 48.4
+        - 0.7
+
+   The whole run took 48.4 minutes and 204 CPU minutes. The mean number of busy simulations in each five minutes
+   was 4.8, 7.8, 7.8, 7.9, 6.5, 3.7, 3.0, 2.9, 2.0 and 1.8.
+
+   - The power runs at ss_cold and ff_hot, which only project rows need, started at 23.5 minutes, after every
+     run of the locked rows and when every scan had ended. The run at tt, which ``supply_current`` needs,
+     started at 12.7 minutes.
+   - From 28.8 minutes only the three power runs are left, and from 39.4 minutes two, each alone on a core. The
+     power runs end last and set the length of the run. Each is over the 10-minute target by itself.
+   - The power run at tt was stopped by the bench's 25-minute wall limit, so ``supply_current`` gave no value
+     and this run failed. Its CPU time under load had reached 24.6 minutes, against 19.4 in the 60012f2 run.
+   - The faults check also failed: the fold-resistor patch no longer applied after M1's comment changed
+     (fixed in 38efe08).
+
+Profile of the whole-circuit runs
+   Copies of the scan deck at ss_cold and -20 C and of the power deck at ss_cold, taken from that run's folders,
+   were run alone with ``rusage all``. Each variant changes one line of the copy (scratch runs in
+   ``/tmp/prof``). Tran iterations are the best measure of the cost, because the CPU time of each run moved
+   with the load of the machine (about 9.7 ms an iteration for the scan and 26 ms for the power run).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck, variant
+        - Time points (rejected)
+        - Tran iterations
+        - CPU s
+        - Figures
+      * - scan, as run (gear, trtol 1, step ceiling 2 ns)
+        - 6,442 (1,244)
+        - 21,827
+        - 212
+        - all flags clear, 2.5337 us, 15.364 uA
+      * - scan, strobe held low
+        - 6,129 (1,122)
+        - 19,968
+        - 193
+        - 15.256 uA
+      * - scan, trtol 7
+        - 6,442 (1,244)
+        - 21,827
+        - 215
+        - unchanged
+      * - scan, itl4 25
+        - 6,442 (1,244)
+        - 21,827
+        - 182
+        - unchanged
+      * - scan, step ceiling 5 ns
+        - 5,770 (1,251)
+        - 20,429
+        - 200
+        - 15.365 uA
+      * - scan, trapezoidal
+        - 4,757 (687)
+        - 17,188
+        - 145
+        - 15.379 uA
+      * - scan, trapezoidal, ceiling 5 ns
+        - 4,034 (727)
+        - 15,697
+        - 151
+        - 15.377 uA
+      * - scan, trapezoidal, ceiling 10 ns
+        - 3,801 (740)
+        - 15,395
+        - 145
+        - 15.379 uA
+      * - scan, trapezoidal, trtol 7
+        - 4,757 (687)
+        - 17,188
+        - 158
+        - 15.379 uA
+      * - power, as run
+        - 13,531 (3,302)
+        - 52,340
+        - 1,343
+        - all flags clear, 2.5337 us
+      * - power, strobe held low
+        - 13,512 (3,290)
+        - 52,327
+        - 1,341
+        -
+      * - power, trtol 7
+        - stopped at 20 ns
+        -
+        -
+        - time step too small at vref
+      * - power, step ceiling 10 ns
+        - stopped at 1.957 us
+        -
+        - 973
+        - time step too small at vref
+      * - power, trapezoidal, trtol 7
+        - stopped at 645 ns
+        -
+        - 158
+        - time step too small at vref
+
+   - In both decks about 83 to 89% of the CPU time is spent loading the devices (ngspice's load time), so the
+     cost follows the number of Newton iterations. The matrix has 6,776 equations in the scan and 14,805 in the
+     power run.
+   - The operating point is small: 85 iterations and about 2 CPU s in the scan, 339 iterations and about 7 s in
+     the power run. Both hit a singular matrix and step gmin (R5.3).
+   - The scan's time step does not follow the truncation error: trtol 1 and 7 and itl4 10 and 25 give the same
+     points to the last one. It follows the breakpoints of the clock and the bridges and the 2 ns ceiling. Of
+     5,198 accepted points, 2,627 lie in the 3.1 ns after a clock edge and 1,086 are steps at the ceiling.
+   - The power run has twice the points of the scan, and 7,879 of its 10,229 accepted points lie in the 3.1 ns
+     after a clock edge (8,350 steps under 100 ps). The controller's own switching sets its step, and the
+     comparator's does not (strobe held low: no change). Its truncation error does matter: a larger trtol or
+     step ceiling stops it with a time step too small.
+   - Holding the strobe low saves 8.5% of the scan's iterations. The comparator's kick and the decision flip-flop
+     are a small part of it. The trapezoidal rule saves 21%, and with a 5 ns ceiling 28%, with every figure
+     within 0.015 uA.

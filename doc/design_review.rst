@@ -7,7 +7,10 @@ budgets) by reading and arithmetic only. Each of its findings (DR1 to DR10) was 
 circuits were drawn. A second review of the plan, also by reading, added R2.1; it was then run on the sensor
 bench. The first cut was then reviewed as built, from its netlists, a whole-circuit scan, the crossings and a
 clean-clone sign-off run; its findings are R3.1 to R3.8. The second cut answers them, and the third cut the
-three that waited for the model, the flow and the datasheet (DR8, R3.6 and R3.8).
+three that waited for the model, the flow and the datasheet (DR8, R3.6 and R3.8). The plan of the three-segment
+version was reviewed by reading (R4.1 to R4.6), and the third cut as built, from scans at ss_cold and -20 C and at
+ff_hot and 110 C with the inputs, the comparator's outputs and the rail currents saved (R5.1 to R5.4). The fourth
+cut answers R4.2, R4.3, R4.6 and every R5 row, and ``kotis09`` will answer the rest.
 
 Findings
 --------
@@ -209,6 +212,26 @@ Findings
        budget, 43 cycles from en to valid, 2.66 us).
      - ``fold_settling``, ``ladder_settling_fold`` and ``startup_settling`` on the ladder bench with the
        loads, every corner; ``scan_time``
+   * - R5.2
+     - The kick-residue bench held the inputs 1 mV apart behind ideal sources, so its preamp never
+       saturated (0.026 mV). In a scan the preamp saturates in five of six slots, and 0.085 to 0.157 mV
+       remained 31 ns after the strobe, against 0.1 mV.
+     - serious
+     - The bench drives the inputs as a scan does (large overdrive, the tap behind the ladder's source
+       impedance, vsense behind R_D). The StrongARM gains a dummy on each input, a copy of the input device
+       with its channel on clk, which cancels the pair's channel charge at each strobe edge.
+     - ``kick_residue`` on the comparator bench, every corner; ``offset_sigma``
+   * - R5.3
+     - While ``pwr_en`` is low, vtap and the row buses float, so every operating point is singular and
+       falls back to gmin or source stepping.
+     - moderate
+     - Minimum PMOS gated by en hold the sixteen row buses and vtap at vref while disabled.
+     - the operating points of the whole-circuit, replay and static decks (design notes, sign-off cost)
+   * - R5.4
+     - The sensor's M1 comment gave a wrong reason for its length (8.6 um, not near M2's 4 um).
+     - minor
+     - The comment gives the reason that holds: the length sets the low segment's 95 C level.
+     - ``xschem/kotis_sensor.sch``
 
 Handled differently from the specification
 ------------------------------------------

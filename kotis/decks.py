@@ -96,8 +96,10 @@ def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles)
               "Xsample sampled_q sampled_qn strobe_n decision vdd vdd 0 sg13g2_dfrbp_1",
               "Xstrobe_n strobe_n strobe vdd 0 sg13g2_inv_1",
               ".save v(decision)",
-              ".option klu",
-              f".tran 1n {sample + 1e-9:.6e}",
+              "* the trapezoidal rule and a 5 ns step ceiling moved the margin at the strobe by 0.02 uV at a trip point,",
+              "* against 160 uV for 0.05 C, and saved 41% of the iterations",
+              ".option klu method=trap",
+              f".tran 1n {sample + 1e-9:.6e} 0 5n",
               f".meas tran decision_v find v(decision) at={sample:.6e}",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -167,9 +169,19 @@ def _whole_stimulus(vdd, enable, cal, trim, fold_trim):
     return lines
 
 
-def _whole_run(flags, stop, probes=()):
+# the controller in transistors sets its own step by the truncation error
+WHOLE_SOLVER = ("* a larger trtol stops with a time step too small on vref as the analog blocks power up",
+                ".option klu trtol=1 reltol=1e-3", ".tran 2n {stop:.6e}")
+
+# The co-simulated scan's step follows the clock's breakpoints and its ceiling, not the truncation error (trtol 1
+# and 7 gave the same points). The trapezoidal rule and a 5 ns ceiling saved 28% of its iterations at ss_cold and
+# -20 C and moved the supply current by 0.013 uA.
+COSIMULATED_SOLVER = (".option klu trtol=1 reltol=1e-3 method=trap", ".tran 2n {stop:.6e} 0 5n")
+
+
+def _whole_run(flags, stop, solver, probes=()):
     """Output loads, the saved vectors and the transient, which writes whole.txt, and waves.txt with the probed
-    nodes when there are any."""
+    nodes when there are any. solver holds the option and transient lines, with {stop} for the stop time."""
     saved = ["en", "valid", *flags] + [net for net in probes if net not in ("en", "valid", *flags)]
     waves = ["wrdata waves.txt " + " ".join(f"v({net})" for net in probes)] if probes else []
     return ["* loads: one kit input on each output",
@@ -177,9 +189,7 @@ def _whole_run(flags, stop, probes=()):
             f".save {' '.join(f'v({net})' for net in saved[:2])} i(Vvref_source) i(Vvdd_source) "
             f"{' '.join(f'v({net})' for net in saved[2:])}",
             "* flags are judged 5 C or more from a threshold, about 16 mV, so a coarser tolerance serves",
-            "* a larger trtol stops with a time step too small on vref as the analog blocks power up",
-            ".option klu trtol=1 reltol=1e-3",
-            f".tran 2n {stop:.6e}",
+            *(line.format(stop=stop) for line in solver),
             ".control",
             "run",
             "wrdata whole.txt v(en) v(valid) i(Vvref_source) i(Vvdd_source) " + " ".join(f"v({net})" for net in flags),
@@ -207,7 +217,7 @@ def whole_circuit(header, netlist, timing, temperature, vdd, vref, trim, fold_tr
     flags = bus("flag", 6, plain=True)
     lines += [wrap(["Xkotis", "vref", "vdd", "0", "clk", "rst_n", "en", *bus("cal", 2, plain=True),
                     *bus("trim", 7, plain=True), *bus("fold_trim", 4, plain=True), *flags, "valid", "hot", "kotis"]),
-              *_whole_run(flags, stop)]
+              *_whole_run(flags, stop, WHOLE_SOLVER)]
     return "\n".join(lines) + "\n", enable, stop
 
 
@@ -254,7 +264,7 @@ def cosimulated_circuit(header, netlist, image, ports, timing, temperature, vdd,
         lines += [f"Awrite_{index} [{_digital(bit)}] [{source}] to_analog", *impedance,
                   f"Xoutput_{index} {pins[bit]} {wire} vdd 0 sg13g2_buf_1"]
 
-    lines += _whole_run(bus("flag", 6, plain=True), stop, probes)
+    lines += _whole_run(bus("flag", 6, plain=True), stop, COSIMULATED_SOLVER, probes)
     return "\n".join(lines) + "\n", enable, stop
 
 
