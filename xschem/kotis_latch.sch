@@ -8,6 +8,7 @@ C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -320 0 0 {name=p3 lab=set_n}
 C {ipin.sym} -200 -280 0 0 {name=p4 lab=reset_n}
+C {ipin.sym} -200 -160 0 0 {name=p7 lab=en}
 C {opin.sym} -200 -240 0 0 {name=p5 lab=q}
 C {opin.sym} -200 -200 0 0 {name=p6 lab=q_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MSETBUFP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -82,3 +83,11 @@ C {lab_pin.sym} 1140 120 0 0 {name=l46 lab=q}
 C {lab_pin.sym} 1180 150 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1180 120 0 1 {name=l48 lab=vss}
 T {minimum} 1100 170 0 0 0.2 0.2 {}
+T {IDLE LEVEL} 140 260 0 0 0.3 0.3 {}
+T {While disabled both inputs sit high and the latch would hold either state, or none at an operating point. This PMOS pulls q_n high, so q is low.} 140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 380 0 0 {name=MHOLD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 350 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 180 380 0 0 {name=l50 lab=en}
+C {lab_pin.sym} 220 410 0 1 {name=l51 lab=q_n}
+C {lab_pin.sym} 220 380 0 1 {name=l52 lab=vdd}
+T {1.5u: q_n reaches 0.85 V against MQBN2 at every corner, where 0.8u leaves the latch bistable} 140 430 0 0 0.2 0.2 {}

@@ -107,3 +107,14 @@ C {lab_pin.sym} 540 230 0 1 {name=l55 lab=en_n}
 C {lab_pin.sym} 500 260 0 0 {name=l56 lab=en}
 C {lab_pin.sym} 540 290 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 540 260 0 1 {name=l58 lab=vss}
+T {Kit minimum, holds a tail at vdd while disabled, so the pair is off and no node waits on leakage} 680 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 260 0 0 {name=MHOLD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 230 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 680 260 0 0 {name=l60 lab=en}
+C {lab_pin.sym} 720 290 0 1 {name=l61 lab=tail1}
+C {lab_pin.sym} 720 260 0 1 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 260 0 0 {name=MHOLD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 230 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 840 260 0 0 {name=l64 lab=en}
+C {lab_pin.sym} 880 290 0 1 {name=l65 lab=tail2}
+C {lab_pin.sym} 880 260 0 1 {name=l66 lab=vdd}

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -320 0 0 {name=p3 lab=clk}
+C {ipin.sym} -200 -120 0 0 {name=p8 lab=en}
 C {ipin.sym} -200 -280 0 0 {name=p4 lab=inp}
 C {ipin.sym} -200 -240 0 0 {name=p5 lab=inn}
 C {opin.sym} -200 -200 0 0 {name=p6 lab=outp}
@@ -91,3 +92,10 @@ C {lab_pin.sym} 500 380 0 0 {name=l50 lab=inn}
 C {lab_pin.sym} 540 410 0 1 {name=l51 lab=clk}
 C {lab_pin.sym} 540 380 0 1 {name=l52 lab=vss}
 T {matches MINN} 460 430 0 0 0.2 0.2 {}
+T {IDLE LEVEL} 140 520 0 0 0.3 0.3 {}
+T {Kit minimum, holds common at vdd while disabled, where the clock is low and the pair conducts only leakage} 140 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 640 0 0 {name=MHOLD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 610 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 180 640 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 220 670 0 1 {name=l55 lab=common}
+C {lab_pin.sym} 220 640 0 1 {name=l56 lab=vdd}
