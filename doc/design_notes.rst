@@ -80,6 +80,21 @@ Static sweep of the string
    CPU minutes a sample: the default solver found singular matrices on the string and stepped gmin. With KLU it
    takes 7 s.
 
+Fold step under its wire load
+   vsense carried no wire load in the whole-circuit netlist while vtap had 20 fF. With 50 fF on vsense the fold
+   step took 258 ns at ss_cold and -20 C against the 234 ns of a six-cycle fold slot (R5.1). Every net between the
+   blocks of the analog path now carries its estimated wire load, and a fold slot has seven cycles, so its strobe
+   comes six periods after the fold moves (281 ns of budget, 43 cycles from en to valid). The fold step settles in
+   275.6 ns at ss_cold and -20 C and 238.6 ns at ss_cold and 110 C, and the plain slots in at most 136.9 ns against
+   187 (``signoff sim signoff/kotis.toml ladder`` at each corner, before the comparator's holds). The margin at
+   ss_cold and -20 C is 5.4 ns.
+
+Row buses and vtap while disabled
+   With every select off while ``pwr_en`` was low, the sixteen row buses and vtap were held by leakage alone, and
+   vtap started the first slot from 0.78 V at tt (R5.3). Minimum PMOS gated by en now hold each bus and vtap at
+   vref while disabled. Enabled, their gates sit at vdd, 80 mV or more above vref, so they stay off. The ladder's
+   settle times at tt moved by at most 0.6 ns.
+
 Comparator
 ----------
 
@@ -125,6 +140,24 @@ Gain from two copies
 Long offset runs
    A single slow differential ramp with a strobe every cycle took several CPU minutes a sample. The offset bench
    runs a coarse ramp to find the flip and a fine ramp around it.
+
+Kick residue under a scan's overdrive
+   Driven as a scan drives them, with the preamp saturated, the tap behind the ladder and vsense behind R_D, 0.17
+   to 0.24 mV of kick was left 31 ns after the strobe at every corner, against 0.1 mV, and pre_p reached 1.55 V on
+   1.32 V at ff_hot (R5.2). The old bench held the inputs 1 mV apart behind ideal sources, so its preamp stayed
+   linear and showed 0.026 mV. The StrongARM pair's channel charge at each strobe edge went back through the
+   saturated preamp to its inputs. A dummy on each StrongARM input, a 2/0.25 um copy of the input device with its
+   source and drain on clk, carries the opposite charge. The residue is now 0.006 to 0.029 mV, with the gain,
+   the decision time and the offset as before (comparator and offset benches, every corner).
+
+Comparator state while disabled
+   While ``pwr_en`` was low, leakage alone set the preamp tails and the StrongARM's common node, and the latch had
+   both inputs high and no state to prefer, so the comparator's own operating point came out with ``hot`` and
+   ``hot_n`` both at 0.61 V (R5.3). PMOS from vdd gated by en now hold tail1, tail2 and common at vdd (kit
+   minimum), and a 1.5/0.13 um PMOS pulls the latch's q_n high, so ``hot`` is low while disabled. A loop-gain sweep
+   of the latch at the three corners set that width: 0.8 um leaves it bistable, 1.0 um just resolves it and 1.5 um
+   brings q_n to 0.85 V or more against the fully-on pull-down. The comparator alone now converges directly in 12
+   iterations. The decision time at tt rose from 0.418 to 0.425 ns.
 
 Controller
 ----------
@@ -314,6 +347,33 @@ Trip bench over its budget
 Bracketed names in ngspice control blocks
    In a ``.control`` block ngspice reads ``flag[5]`` as an index into a vector, so the benches give their own nets
    plain names (``flag5``) and keep brackets only inside the IP.
+
+Operating points that still step gmin
+   Every whole-circuit, replay and static operating point reports a singular matrix and completes by dynamic gmin
+   stepping (R5.3). Three repairs were measured on op-only copies of the scan and power decks at the three
+   corners, and none removed the stepping.
+
+   - Holding the ladder's row buses and vtap at vref while disabled moved the reported node and left the scan op
+     at 84 iterations (85 before).
+   - Holding the comparator's tails, common node and latch left the scan op at 68 to 75 iterations and the power
+     op at 199 to 362, each still with gmin stepping. The static and replay decks, which run enabled, step gmin as
+     well, so the disabled state is not the cause.
+   - A 1e12 or 1e14 ohm shunt on every node (``rshunt``, a diagnosis only) removed the singular-matrix report from
+     the scan op but not the stepping.
+
+   The reported node moves between string nodes of the ladder, sensor rppd nodes and the stack nodes of the
+   routed controller's NOR4 cells, so it shows where Newton's start from 0 V fails rather than a node that floats.
+   The stepping costs about 2 CPU s of a scan and 7 s of a power run. It stays open.
+
+Power run at the edge of its step control
+   With the controller in transistors the step follows the truncation error, and nearly every looser setting
+   stopped with a time step too small (scratch copies of the power deck at ss_cold). trtol 7 stopped at 20 ns,
+   the first clock edge, and did so with the analog path removed, with vref behind 0.01 ohm, with the default
+   sparse solver, with ``newtrunc`` and with a 1e9 ohm shunt. trtol 3, chgtol 1e-13, a 10 ns ceiling and reltol
+   2e-3 each stopped within the first microsecond, with or without the trapezoidal rule. Besides the deck as it
+   was (gear, trtol 1, 2 ns ceiling) and itl4 25, which changed no point, only the trapezoidal rule with trtol 1
+   and a ceiling of 2 or 5 ns ran through. Each whole-circuit configuration is therefore run at every corner
+   before it is kept.
 
 Static trip points against the replays
 --------------------------------------
@@ -766,3 +826,54 @@ Profile of the whole-circuit runs
    - Holding the strobe low saves 8.5% of the scan's iterations. The comparator's kick and the decision flip-flop
      are a small part of it. The trapezoidal rule saves 21%, and with a 5 ns ceiling 28%, with every figure
      within 0.015 uA.
+
+Levers
+   Each lever was measured on one bench at one corner before the next was tried. The figures of the rows that a
+   lever touches were compared on the same netlist before and after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lever
+        - Measured on
+        - Before
+        - After
+      * - A deck that several benches ask at one corner (the 95 C trim search of the scan, power, trip and model
+          benches, the model's six bisections, which are the trip bench's at tt) runs once in a sign-off run,
+          its printed figures kept by a digest of what it simulates
+        - a sign-off run
+        - 24 trim searches and two sets of tt bisections
+        - 3 trim searches and one set
+      * - Slot replays on the trapezoidal rule with a 5 ns step ceiling
+        - trip bench, tt
+        - 442.5 CPU s
+        - 316.4 CPU s, the same six trip points to 1 mC
+      * - Co-simulated scan on the trapezoidal rule with a 5 ns ceiling
+        - scan bench, tt, 95 C
+        - 194.1 s whole circuit, 58.1 s trim replays
+        - 136.1 s and 41.0 s, the same flags, 2.6586 against 2.6585 us
+      * - Trip bracket one resolution wide around the static trip point
+        - trip bench, tt
+        - 54 runs, 316.4 s
+        - 48 runs, 292.9 s
+      * - Ladder steps on the trapezoidal rule with a 2 ns ceiling
+        - a copy of the ladder deck, tt, -20 C
+        - 109.0 s
+        - 59.5 s, every settle time within 0.1 ns
+      * - The power run on the trapezoidal rule with a 5 ns ceiling
+        - power bench, every corner
+        - 1,343 s at ss_cold (profile copy)
+        - 1,096 s at ss_cold, but a time step too small at tt and ff_hot, so not kept
+      * - The power rows placed first among the project rows, so that the power runs at ss_cold and ff_hot
+          start earlier
+        - the first minute of a sign-off run
+        - power runs start after every locked row's runs
+        - no change, so not kept
+
+   - The trapezoidal rule has no numerical damping. In the scan copy at ss_cold it moved the supply current by
+     0.013 uA and the scan time by nothing, and in a replay at a trip point the margin at the strobe by 0.02 uV.
+   - With the bracket one resolution wide, each trip point is the static trip point whenever the two replays
+     either side of it disagree, which they did for all six at tt. Before, the replays bisected a bracket twice as
+     wide and returned a midpoint 0.1 C from it. Every trip point moves by exactly 0.1 C, inside the 0.2 C
+     resolution: 60.377 to 60.277 C, 70.222 to 70.322 C, 80.317 to 80.417 C, 89.953 to 90.053 C, 99.559 to
+     99.659 C and 109.839 to 109.939 C at tt, and ``trip_error_c`` from 0.441 to 0.417 C.

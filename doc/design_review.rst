@@ -225,8 +225,12 @@ Findings
      - While ``pwr_en`` is low, vtap and the row buses float, so every operating point is singular and
        falls back to gmin or source stepping.
      - moderate
-     - Minimum PMOS gated by en hold the sixteen row buses and vtap at vref while disabled.
-     - the operating points of the whole-circuit, replay and static decks (design notes, sign-off cost)
+     - Minimum PMOS gated by en hold the sixteen row buses and vtap at vref while disabled, and the
+       comparator's tails, common node and latch while disabled. The operating points still complete by
+       gmin stepping, also in the enabled static and replay decks, so this part stays open (design
+       notes, operating points that still step gmin).
+     - the ladder bench's startup row, the powerup bench, the comparator's disabled operating point
+       (12 iterations, ``hot`` low) and ``tests/test_comparator.py``
    * - R5.4
      - The sensor's M1 comment gave a wrong reason for its length (8.6 um, not near M2's 4 um).
      - minor

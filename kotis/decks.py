@@ -142,9 +142,10 @@ def scan_steps(header, netlist, temperature, vdd, vref, slots, timing):
               "Xsample sampled_q sampled_qn strobe_n decision vdd vdd 0 sg13g2_dfrbp_1",
               "Xstrobe_n strobe_n strobe vdd 0 sg13g2_inv_1",
               ".save v(xanalog.vtap) v(xanalog.vsense) " + " ".join(f"v(xanalog.xladder.tap{tap})" for tap in taps),
-              ".option klu",
+              "* the trapezoidal rule and a 2 ns step ceiling moved no settle time by more than 0.1 ns and saved 45%",
+              ".option klu method=trap",
               ".control",
-              f"tran 0.5n {stop_time:.6e} 0 1n",
+              f"tran 0.5n {stop_time:.6e} 0 2n",
               "wrdata steps.txt v(xanalog.vtap) v(xanalog.vsense)",
               *[f"meas tran tap{tap}_v find v(xanalog.xladder.tap{tap}) at={stop_time - PERIOD / 4:.6e}" for tap in taps],
               ".endc",
@@ -169,9 +170,9 @@ def _whole_stimulus(vdd, enable, cal, trim, fold_trim):
     return lines
 
 
-# the controller in transistors sets its own step by the truncation error
-WHOLE_SOLVER = ("* a larger trtol stops with a time step too small on vref as the analog blocks power up",
-                ".option klu trtol=1 reltol=1e-3", ".tran 2n {stop:.6e}")
+# With the controller in transistors every looser step control tried (the trapezoidal rule, a larger trtol or
+# ceiling, a looser reltol or chgtol) stopped with a time step too small at one corner or another.
+WHOLE_SOLVER = (".option klu trtol=1 reltol=1e-3", ".tran 2n {stop:.6e}")
 
 # The co-simulated scan's step follows the clock's breakpoints and its ceiling, not the truncation error (trtol 1
 # and 7 gave the same points). The trapezoidal rule and a 5 ns ceiling saved 28% of its iterations at ss_cold and

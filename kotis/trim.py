@@ -9,7 +9,7 @@ from .search import bisect_crossing, first_true_near, line_root
 from .waves import SimulationError, figure
 
 RESOLUTION_C = 0.2  # each trip point lies within 0.1 C of the returned midpoint
-AIM_C = 0.2          # half-width of the first bracket around the static estimate
+AIM_C = 0.1          # half-width of the first bracket: one resolution wide, so two replays close it
 
 
 class Replayer:

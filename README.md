@@ -128,7 +128,7 @@ The trim is found at 95 C and vdd 1.2 V: `trim` is searched with `cal = 01` for 
 | `flow/` | the controller's stock OpenROAD flow (configuration, constraints, driver), its timing session and the writers of its routed netlist in SPICE |
 | `layout/` | the drawing script of the sensor core and the script that renders its picture |
 | `model/` | the real-number model of the monitor around the controller's RTL, and the model's own bench (trip points, trim search, transfer) |
-| `benches/` | ngspice decks (`sensor`, `offset`, `comparator`, `tgate`, `powerup`, `static_trip`), command benches (`ladder`, `trip`, `scan`, `power`, `model`, `logic`, `flow`) and the controller's SystemVerilog benches (`logic_bench.sv`, `reset_bench.sv`) |
+| `benches/` | ngspice decks (`sensor`, `offset`, `comparator`, `tgate`, `powerup`, `static_trip`), command benches (`ladder`, `trip`, `scan`, `power`, `model`, `logic`, `flow`) and the controller's SystemVerilog benches (`logic_bench.sv`, `reset_bench.sv`, and `tap_table_bench.sv`, which prints the tap table and slot timing that the command benches read). Every ngspice bench without a search is a plain deck except `ladder`, whose slot sequence and timing come from the controller's RTL through that table |
 | `kotis/` | the measurement library of the benches (parsing, bisection, slopes, settling, flag judging, deck writing, co-simulation) |
 | `tests/` | pytest tests of the measurement library, the model's fits, the flow's reports, the ladder script and the controller's tap table; `tests/faults/` holds the planted faults |
 | `signoff/` | the two sign-off configurations (`kotis`, and `kotis_sensor` for the drawn core), the locked limits copy, and `pending` |
