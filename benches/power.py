@@ -23,7 +23,8 @@ def main():
     used = ngspice.check_defined([deck] + [(ROOT / level).read_text() for level in decks.LEVELS], netlist.read_text())
     if "kotis_ctrl" not in used:
         raise SimulationError("the controller is not in the run: list kotis_ctrl under the bench's cell")
-    _, _, cpu = ngspice.run(deck, folder, "whole", minutes=25)
+    # about 22 CPU minutes, and on a full 8-core machine it ran past 25 minutes of wall time
+    _, _, cpu = ngspice.run(deck, folder, "whole", minutes=40)
     scan = monitor.read(folder, settings["vdd"], settings["temp"])
 
     print(f"trim_code = {code}")

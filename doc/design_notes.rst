@@ -375,6 +375,14 @@ Power run at the edge of its step control
    and a ceiling of 2 or 5 ns ran through. Each whole-circuit configuration is therefore run at every corner
    before it is kept.
 
+   With the fourth cut's netlist (wire loads, the ladder's and the comparator's holds, seven-cycle fold slots)
+   the trapezoidal rule with a 5 ns ceiling stopped so at tt (83 ns) and ff_hot (20 ns), and the deck as it was
+   at ff_hot (520 ns). The power run now uses the header's own tolerances (reltol 1e-4, trtol 7), which ran
+   through at every corner in 1,478, 1,513 and 1,304 CPU s (tt, ss_cold, ff_hot, scratch copies of the power
+   bench's decks). On the third cut's netlist they had stopped in the operating point. A current tolerance of
+   100 pA (``abstol``) on the old settings also ran through at tt and ff_hot, in 1,219 and 1,204 s with the supply
+   current at tt unchanged at 28.919 uA, but was not run at ss_cold in time, so it was not kept.
+
 Static trip points against the replays
 --------------------------------------
 

@@ -170,14 +170,16 @@ def _whole_stimulus(vdd, enable, cal, trim, fold_trim):
     return lines
 
 
-# With the controller in transistors every looser step control tried (the trapezoidal rule, a larger trtol or
-# ceiling, a looser reltol or chgtol) stopped with a time step too small at one corner or another.
-WHOLE_SOLVER = (".option klu trtol=1 reltol=1e-3", ".tran 2n {stop:.6e}")
+# The controller in transistors runs at the header's own tolerances. Every looser step control tried (reltol 1e-3
+# with trtol 1, the trapezoidal rule, a larger ceiling, a looser chgtol) stopped with a time step too small at one
+# corner or another.
+WHOLE_SOLVER = (".option klu", ".tran 2n {stop:.6e}")
 
 # The co-simulated scan's step follows the clock's breakpoints and its ceiling, not the truncation error (trtol 1
 # and 7 gave the same points). The trapezoidal rule and a 5 ns ceiling saved 28% of its iterations at ss_cold and
 # -20 C and moved the supply current by 0.013 uA.
-COSIMULATED_SOLVER = (".option klu trtol=1 reltol=1e-3 method=trap", ".tran 2n {stop:.6e} 0 5n")
+COSIMULATED_SOLVER = ("* flags are judged 5 C or more from a threshold, about 16 mV, so a coarser tolerance serves",
+                      ".option klu trtol=1 reltol=1e-3 method=trap", ".tran 2n {stop:.6e} 0 5n")
 
 
 def _whole_run(flags, stop, solver, probes=()):
@@ -189,7 +191,6 @@ def _whole_run(flags, stop, solver, probes=()):
             *[f"Xload_{index} load_{index} {net} vdrv 0 sg13g2_inv_1" for index, net in enumerate(flags + ["valid", "hot"])],
             f".save {' '.join(f'v({net})' for net in saved[:2])} i(Vvref_source) i(Vvdd_source) "
             f"{' '.join(f'v({net})' for net in saved[2:])}",
-            "* flags are judged 5 C or more from a threshold, about 16 mV, so a coarser tolerance serves",
             *(line.format(stop=stop) for line in solver),
             ".control",
             "run",
