@@ -9,9 +9,9 @@ calibration mode, places every trip point within ±3 C of its threshold. The sen
 a 1.0 V reference rail, and the comparator and the logic from the 1.08 to 1.32 V supply.
 
 These are engineering notes for the integrator. Every figure names the run that made it and says whether it
-comes from the model, the schematic or the drawn sensor core's extraction. The analog circuits are those of
-commit 7394ba7, and the controller is the routed netlist of commit 29f9131, the commit of the last clean-clone
-sign-off run, which holds every row of the tables below.
+comes from the model, the schematic or the drawn sensor core's extraction. The circuits and the routed
+controller are those of commit c7f7855, whose clean-clone sign-off run (run F) holds every row of the tables
+below.
 
 Block diagram
 -------------
@@ -132,13 +132,12 @@ Operating conditions
      - 16 MHz
      - The slot lengths below assume this period (62.5 ns).
    * - Supply current, both rails, enabled
-     - 28.79 uA at 27 C, 29.91 uA at 95 C
+     - 28.95 uA at 27 C
      - tt, routed controller in transistors. The specification's limit is 40 uA at typical.
 
-The current at 27 C comes from the power bench in the clean-clone sign-off run of commit 29f9131, and the one at
-95 C from ``signoff sim signoff/kotis.toml power --corner tt --at temp=95``. Both are schematic. With ``en`` low
+The current comes from the power bench in run F (schematic). With ``en`` low
 and vdd off, vref draws only leakage: 6.8 nA at tt, 1.1 nA at ss_cold and 162 nA at ff_hot. vref may come up
-before vdd. A floating vdd then rises by at most 4.94 mV, because every PMOS on the vref side has its well on
+before vdd. A floating vdd then rises by at most 4.99 mV, because every PMOS on the vref side has its well on
 vref (``signoff sim signoff/kotis.toml powerup`` at each corner, schematic with the extracted sensor).
 
 Scan timing
@@ -192,8 +191,8 @@ either input after a tap step.
 Cycle 43 latches the flags and raises ``valid``. The fold stays asserted through it and is released at the first
 edge of the next scan's 90 C slot.
 
-From ``en`` at the pin to ``valid`` the scan takes 2.6585 us at tt and 95 C with the controller co-simulated
-(``signoff sim signoff/kotis.toml scan --corner tt --at temp=95``). The specification allows 3 us. Back-to-back
+From ``en`` at the pin to ``valid`` the scan takes 2.6586 us at tt and 95 C with the controller co-simulated
+(run F), and 2.6565 us at tt with the controller in transistors. The specification allows 3 us. Back-to-back
 scans skip the setup, so the flags refresh every 35 cycles (2.19 us) while ``en`` stays high.
 
 .. figure:: kotis_scan.png
@@ -325,7 +324,7 @@ corner's own temperature does not enter them. The sensor runs from vref, so vdd 
    extracted. Made by ``make plots`` (``tools/plots.py``) from the bench's own sweep files. The grey lines mark
    the six thresholds.
 
-.. list-table:: Trip points after the 95 C trim, schematic, run T
+.. list-table:: Trip points after the 95 C trim, schematic, run F
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -334,33 +333,33 @@ corner's own temperature does not enter them. The sensor runs from vref, so vdd 
      - ss_cold
      - ff_hot
    * - 60 C
-     - 60.18
-     - 60.37
-     - 59.31
+     - 60.28
+     - 60.27
+     - 59.41
    * - 70 C
-     - 70.22
-     - 70.19
-     - 69.44
+     - 70.32
+     - 70.29
+     - 69.54
    * - 80 C
+     - 80.42
      - 80.32
-     - 80.22
-     - 79.66
+     - 79.76
    * - 90 C
-     - 89.95
-     - 89.86
-     - 90.12
+     - 90.05
+     - 89.96
+     - 90.22
    * - 100 C
-     - 99.56
-     - 99.48
-     - 99.76
+     - 99.66
+     - 99.58
+     - 99.86
    * - 110 C
+     - 109.94
      - 109.84
-     - 109.74
-     - 110.11
+     - 110.21
    * - Largest error (limit 3 C)
-     - 0.44
-     - 0.52
-     - 0.69
+     - 0.42
+     - 0.42
+     - 0.59
    * - Trim step, either field (limit 1 C)
      - 0.65
      - 0.64
@@ -370,8 +369,9 @@ corner's own temperature does not enter them. The sensor runs from vref, so vdd 
      - 92, 0
      - 35, 1
 
-Each trip point is bisected in temperature to 0.2 C, and every decision replays its slot on the transistors
-after the slot before it, with real edges and the strobe on the slot's last cycle. The trim is searched at 95 C
+Each trip point is found to 0.2 C: two replays 0.1 C either side of the static trip point (an operating point
+of the sensor and the string) close it, and the bracket moves if they agree. Every decision replays its slot on
+the transistors after the slot before it, with real edges and the strobe on the slot's last cycle. The trim is searched at 95 C
 and 1.2 V and then held at the corner's supply.
 
 .. figure:: kotis_trip_error.png
@@ -393,123 +393,123 @@ and 1.2 V and then held at the corner's supply.
      - Run
    * - Scan time, ``en`` to ``valid``, controller co-simulated, us
      - at most 3
+     - 2.6586
+     - 2.6587
      - 2.6585
-     -
-     -
      - schematic
-     - D
+     - F
    * - Flag errors at -20, 75, 95 and 110 C
      - 0
      - 0
      - 0
      - 0
      - schematic
-     - C
+     - F
    * - Flag errors at 55, 65, 85, 105 and 114 C
      - 0
      - 0
      -
      -
      - schematic
-     - C
+     - F
    * - Flag errors and scan time, controller in transistors, at the corner's temperature (project row)
      - 0, at most 3 us
-     - 0, 2.532
-     - 0, 2.532
-     - 0, 2.531
+     - 0, 2.6565
+     - 0, 2.6569
+     - 0, 2.6563
      - schematic
-     - C
+     - F
    * - Offset sigma, preamp and StrongARM, 30 samples, mV
      - at most 3
-     - 1.93
+     - 1.87
      -
      -
      - schematic
-     - C
+     - F
    * - Largest trip error, sensor and ladder mismatch, 30 samples trimmed again, C (project row)
      - at most 3
      - 0.61
      -
      -
      - schematic
-     - C
+     - F
    * - Preamp gain over 0.42 to 0.75 V (project row)
      - at least 8
      - 29.5
      - 35.1
      - 20.9
      - schematic
-     - B
+     - F
    * - Preamp gain with vdd at 1.08 V (project row)
      - at least 8
      - 27.8
      - 35.1
      - 18.8
      - schematic
-     - B
-   * - Kick residue on the inputs 31 ns after the strobe, mV (project row)
+     - F
+   * - Kick residue on the inputs 31 ns after the strobe, inputs driven as a scan drives them, mV (project row)
      - at most 0.1
-     - 0.023
-     - 0.018
-     - 0.026
+     - 0.017
+     - 0.029
+     - 0.006
      - schematic
-     - B
+     - F
    * - Decision after the strobe's rising edge, ns
      -
-     - 0.41
-     - 0.66
-     - 0.31
+     - 0.43
+     - 0.68
+     - 0.32
      - schematic
-     - B
+     - F
    * - Transmission gate on-resistance, 0.40 to 0.95 V, kohm (project row)
      - at most 100
      - 31.3
      - 79.6
      - 20.3
      - schematic
-     - B
+     - F
    * - vtap settling to 0.3 mV, 40 mV step, plain slot, ns (project row)
      - at most 187
      - 103
      - 124
      - 87
      - schematic
-     - B
+     - F
    * - vtap settling, 70 mV step, fold slot, ns (project row)
      - at most 281
      - 149
      - 190
      - 109
      - schematic
-     - B
+     - F
    * - vsense settling after the tap step's kick, plain slot, ns (project row)
      - at most 187
      - 126
      - 137
      - 113
      - schematic
-     - B
+     - F
    * - vsense settling after the fold step, ns (project row)
      - at most 281
      - 215
      - 276
      - 179
      - schematic
-     - B
+     - F
    * - First slot after enable, both inputs, ns (project row)
      - at most 609
      - 302
-     - 421
+     - 422
      - 256
      - schematic
-     - B
+     - F
    * - Floating vdd with vref up and vdd off, mV (project row)
      - at most 100
      - 2.95
      - 0.56
-     - 4.94
+     - 4.99
      - schematic
-     - B
+     - F
 
 The settling rows run at -20 and 110 C at each corner, and the table gives the slower of the two. The offset
 and the mismatch rows run at tt only, as the specification asks. The second flag-error row runs at tt only.
@@ -517,22 +517,16 @@ and the mismatch rows run at tt only, as the specification asks. The second flag
 Runs:
 
 - S: ``signoff sim signoff/kotis.toml sensor --corner tt,ss_cold,ff_hot``, the drawn core's extraction. The
-  same figures are in the clean-clone sign-off runs of commits 7394ba7 and 29f9131.
-- T: ``signoff sim signoff/kotis.toml trip --corner tt,ss_cold,ff_hot``. The same figures are in both clean-clone
-  sign-off runs.
-- B: ``signoff sim signoff/kotis.toml ladder comparator tgate powerup --corner tt,ss_cold,ff_hot``. The ladder
-  bench holds the extracted sensor with the rest on the schematic.
-- C: the clean-clone sign-off run of ``.ci/run`` on commit 29f9131 (scan bench at four temperatures at each
-  corner and five more at tt, power bench at each corner, offset and static trip benches with 30 samples). Its
-  scans are those of the controller with six-cycle fold slots, 41 cycles from ``en`` to ``valid``.
-- D: ``signoff sim signoff/kotis.toml scan --corner tt --at temp=95``, the controller with seven-cycle fold
-  slots.
+  same figures are in run F.
+- F: the clean-clone sign-off run of ``.ci/run`` on commit c7f7855 (every bench at every corner, the scan bench
+  at four temperatures at each corner and five more at tt, the ladder bench at -20 and 110 C, offset and static
+  trip benches with 30 samples). The ladder bench holds the extracted sensor with the rest on the schematic.
 
 Controller
 ----------
 
 ``kotis_ctrl`` (``rtl/kotis_ctrl.sv``) goes through the kit's stock OpenROAD flow (``make flow``) to a routed
-layout of 319 cells on a die of 135 by 135 um. The whole-circuit benches run this routed netlist, in Icarus for
+layout of 313 cells on a die of 135 by 135 um. The whole-circuit benches run this routed netlist, in Icarus for
 the scan bench and in transistors for the power bench. The flow bench times the layout with the flow's
 parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5%
 derate.
@@ -546,12 +540,12 @@ derate.
      - fast
      - Limit
    * - Worst setup slack, ns
-     - 3.19
-     - 4.25
+     - 3.18
+     - 4.26
      - at least 0
    * - Worst hold slack, ns
-     - 0.255
-     - 0.102
+     - 0.273
+     - 0.116
      - at least 0
    * - Violations left by the router
      - 0
@@ -605,11 +599,10 @@ strobe's rising edge against an input-referred offset.
      - -0.084 mV
      -
 
-The model bench (``signoff sim signoff/kotis.toml model --corner tt``, and the same figures in the clean-clone
-sign-off run of commit 29f9131) fits these from the sensor's sweeps
+The model bench (run F) fits these from the sensor's sweeps
 (extracted), the ladder's operating point and the offset bench's ramp, searches the trim on the transistors, and
-runs the model at the same codes. Its trip points lie 0.06 to 0.10 C above the transistors' (largest difference
-0.104 C against the specification's 0.5 C).
+runs the model at the same codes. Its trip points lie within 0.045 C of the transistors' (the specification
+allows 0.5 C).
 
 .. list-table:: Trip points at tt, trim 65 and fold_trim 0, model against transistors
    :header-rows: 1
@@ -620,29 +613,29 @@ runs the model at the same codes. Its trip points lie 0.06 to 0.10 C above the t
      - Model
      - Difference
    * - 60 C
-     - 60.177
+     - 60.277
      - 60.232
-     - 0.055
+     - -0.045
    * - 70 C
-     - 70.222
-     - 70.283
-     - 0.061
+     - 70.322
+     - 70.282
+     - -0.040
    * - 80 C
-     - 80.317
+     - 80.417
      - 80.401
-     - 0.084
+     - -0.016
    * - 90 C
-     - 89.953
+     - 90.053
      - 90.021
-     - 0.068
+     - -0.032
    * - 100 C
-     - 99.559
+     - 99.659
      - 99.641
-     - 0.082
+     - -0.018
    * - 110 C
-     - 109.840
+     - 109.939
      - 109.944
-     - 0.104
+     - 0.005
 
 The model's long records (``make model-records``, model figures) at each corner: no flag disagrees with the die
 temperature over -20 to 120 C in 0.1 C steps, one LSB of trim moves a trip point by at most 0.66 C and one LSB

@@ -885,3 +885,285 @@ Levers
      wide and returned a midpoint 0.1 C from it. Every trip point moves by exactly 0.1 C, inside the 0.2 C
      resolution: 60.377 to 60.277 C, 70.222 to 70.322 C, 80.317 to 80.417 C, 89.953 to 90.053 C, 99.559 to
      99.659 C and 109.839 to 109.939 C at tt, and ``trip_error_c`` from 0.441 to 0.417 C.
+
+Cost of the fourth cut
+   The clean-clone run of ``.ci/run`` on commit c7f7855, alone on the machine, printed SIGNOFF PASS for
+   ``signoff/kotis.toml`` (31 of 31 items, 3 of 3 faults) and ``signoff/kotis_sensor.toml``, with only
+   ``three_segment`` pending. It took 38.9 minutes on 8 cores and 146.8 CPU minutes (user and system time of the
+   whole run, ``/usr/bin/time``). The bench figures below come from the CPU seconds that the command benches
+   print, the rest from the 2 s samples of every process.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU minutes, third cut (60012f2)
+        - CPU minutes, fourth cut
+        - Each run
+      * - power, controller in transistors (with its trim search)
+        - 3
+        - 61
+        - 72.8
+        - 1,369 to 1,480 s, plus 39 to 41 s of search
+      * - scan, controller co-simulated
+        - 17
+        - 62, with 15 of trim replays
+        - 38.4, with 0.7 of trim replays
+        - 113 to 161 s
+      * - trip
+        - 3
+        - 20
+        - 10.4
+        - 177 to 225 s
+      * - ladder
+        - 6
+        - 9
+        - 6.2
+        - 60 to 65 s
+      * - model (block fits, with the trip bench's replays kept)
+        - 1
+        - 6.5
+        - 0.1
+        - 8.4 s
+      * - static trip and offset, 30 samples each
+        - 60
+        - 
+        - 5.3
+        -
+      * - comparator (the kick copies driven as a scan drives them)
+        - 4
+        -
+        - 3.4
+        - 48 to 53 s
+      * - the remainder: the other decks, the logic and flow benches, the faults, the drawn core's
+          configuration and the Python around the benches
+        -
+        -
+        - 6.4
+        -
+      * - the build (flow 2.5 minutes) and the 274 unit tests
+        -
+        - 12 with the decks above
+        - 3.1
+        -
+      * - total
+        -
+        - 170.5
+        - 146.8
+        -
+
+   .. list-table:: Against the targets
+      :header-rows: 1
+
+      * - Target
+        - Fourth cut
+        - Status
+      * - ``signoff/kotis.toml`` in at most 90 CPU minutes
+        - 143.4
+        - missed; 70.6 without the power runs
+      * - the whole ``.ci/run`` in at most 20 minutes on 8 cores
+        - 38.9
+        - missed
+      * - no simulation over 10 CPU minutes
+        - the power runs, 22.8 to 24.7
+        - missed; every other run under 2.7
+      * - the whole ``.ci/run`` under 175 CPU minutes
+        - 146.8
+        - met
+
+   Timeline: the build and the tests end at 3.6 minutes. The trip benches run from 3.6 to 7.5, the 17 scans from
+   3.6 to 11.6, the power run at tt from 7.5 to 32.2, the ladder, powerup and model benches at 11 to 13, the
+   comparator bench at 13.1 to 14.0, and the power runs at ss_cold and ff_hot from 13.3 to 36.7 and 38.6. The
+   faults and the drawn core's configuration end at 38.9. The mean number of busy simulations in each five
+   minutes was 2.4, 7.8, 6.5, 3.0, 3.0, 3.0, 2.5 and 1.5. From 14 minutes on, the three power runs are alone on
+   the machine, and they set the length of the run.
+
+   - The shared runs worked as planned: the trip benches ran the three trim searches first, and the scans, the
+     model and the tt bisections found them kept. The power bench's three searches ran again (40 s each); why
+     their digests differ from the trip bench's was not found.
+   - The power runs grew from 1,164 s to 1,369 to 1,480 s: the scan is two cycles longer, the netlist holds the
+     wire loads, the holds and the dummies, and they now run at the header's tolerances.
+   - On a 2-core machine, 146.8 CPU minutes would take about 75 minutes, inside CI's two hours. This was not
+     tried.
+
+Attempts on the missed targets
+   The three missed targets all come down to the power run, which takes 23 to 25 CPU minutes with the routed
+   controller's 2,372 transistors. Three attempts were made on it, with the figures above and in the profile.
+
+   1. Step control. Of the trapezoidal rule, step ceilings of 5 and 10 ns, trtol 3 and 7, chgtol 1e-13, reltol
+      2e-3, vntol 1e-4, xmu 0.2 and 0.3, itl4 25 and ``newtrunc``, only the trapezoidal rule with trtol 1 and a
+      2 or 5 ns ceiling ran through on the third cut's netlist (24 and 27% fewer iterations). On the fourth cut's
+      netlist it stopped with a time step too small at tt and ff_hot.
+   2. Diagnosis of the stops, to free a looser step. trtol 7 stops at the first clock edge (20 ns) with the
+      analog path removed, with ideal rails or vref behind 0.01 ohm, with the default sparse solver, with a
+      1e9 ohm shunt on every node and with abstol 1e-10, and with the same 2,806 iterations each time, so the
+      stop lies in the controller's cells at a clock edge and no tolerance moved it. It was not resolved.
+   3. Run order. With the power rows first among the project rows, the power runs at ss_cold and ff_hot still
+      started after every locked row's runs, so their length cannot be hidden behind the scans.
+
+   The best figures are 1,369 to 1,480 CPU s a power run, 143.4 CPU minutes for ``signoff/kotis.toml`` and 38.9
+   minutes for ``.ci/run``. The next levers are a time-step failure found inside the kit cells, which would free
+   trtol 7 (3 times fewer iterations in the first microsecond), and a power run split in time at a quiet clock
+   phase with its state carried across, which would meet the 10-minute limit but not the others.
+
+Figures before and after
+   Each row's figure in the a08b476 run (before) and the c7f7855 run (after), over every corner and
+   temperature that the row holds, taken from ``spec/values.csv`` of the two runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Before
+        - After
+        - Unit
+      * - ``sensitivity_low``
+        - 3.187 to 3.322
+        - 3.187 to 3.322
+        - mV/C
+      * - ``sensitivity_high``
+        - 3.102 to 3.116
+        - 3.102 to 3.116
+        - mV/C
+      * - ``slope_match``
+        - 5.227
+        - 5.227
+        - %
+      * - ``sensitivity_low_stretch``
+        - 3.279
+        - 3.279
+        - mV/C
+      * - ``sensitivity_high_stretch``
+        - 3.116
+        - 3.116
+        - mV/C
+      * - ``trip_accuracy``
+        - 0.441 to 0.69
+        - 0.417 to 0.59
+        - C
+      * - ``trim_step``
+        - 0.642 to 0.648
+        - 0.642 to 0.648
+        - C
+      * - ``scan_time``
+        - 2.534 to 2.534
+        - 2.659 to 2.659
+        - us
+      * - ``supply_current``
+        - 28.79 (60012f2, tt); no value in the a08b476 run
+        - 28.95
+        - uA
+      * - ``function``
+        - 0
+        - 0
+        - 
+      * - ``function_typical``
+        - 0
+        - 0
+        - 
+      * - ``offset_sigma``
+        - 1.93
+        - 1.866
+        - mV
+      * - ``model_agreement``
+        - 0.104
+        - 0.045
+        - C
+      * - ``logic_bench``
+        - 0
+        - 0
+        - 
+      * - ``setup_slack``
+        - 3.191
+        - 3.183
+        - ns
+      * - ``hold_slack``
+        - 0.1024
+        - 0.1163
+        - ns
+      * - ``route_violations``
+        - 0
+        - 0
+        - 
+      * - ``sensitivity_low_local``
+        - 2.337 to 3.038
+        - 2.337 to 3.038
+        - mV/C
+      * - ``sensitivity_high_local``
+        - 3.07 to 3.104
+        - 3.07 to 3.104
+        - mV/C
+      * - ``fold_step_range``
+        - 99.05 to 99.73
+        - 99.05 to 99.73
+        - mV
+      * - ``ladder_settling``
+        - 74.8 to 123.5
+        - 74.9 to 124.2
+        - ns
+      * - ``ladder_settling_fold``
+        - 82.3 to 157
+        - 86.1 to 190.4
+        - ns
+      * - ``sense_settling``
+        - 4.5 to 114.7
+        - 4 to 137.1
+        - ns
+      * - ``fold_settling``
+        - 80.2 to 220.8
+        - 130.9 to 275.6
+        - ns
+      * - ``startup_settling``
+        - 164.4 to 320.4
+        - 212.3 to 422.1
+        - ns
+      * - ``powerup_floating_vdd``
+        - 0.5569 to 4.937
+        - 0.5569 to 4.99
+        - mV
+      * - ``mismatch_trip_error``
+        - 0.232 to 0.605
+        - 0.232 to 0.605
+        - C
+      * - ``tgate_on_resistance``
+        - 20.35 to 79.6
+        - 20.35 to 79.6
+        - kohm
+      * - ``preamp_gain``
+        - 20.89 to 35.06
+        - 20.88 to 35.06
+        - 
+      * - ``preamp_gain_low_supply``
+        - 18.84
+        - 18.84
+        - 
+      * - ``kick_residue``
+        - 0.0183 to 0.026
+        - 0.005708 to 0.02871
+        - mV
+      * - ``power_function``
+        - 0 (ss_cold, ff_hot)
+        - 0
+        - 
+      * - ``power_scan_time``
+        - 2.531 to 2.532 (ss_cold, ff_hot)
+        - 2.656 to 2.657
+        - us
+
+   - Trip points: every one moved by 0.1 C, as the one-resolution bracket makes each the static trip point
+     (levers above). At tt, ss_cold and ff_hot they are 60.277, 70.322, 80.417, 90.053, 99.659 and 109.939 C;
+     60.266, 70.286, 80.317, 89.958, 99.576 and 109.836 C; and 59.410, 69.544, 79.764, 90.218, 99.862 and
+     110.205 C, each 0.1 C from the a08b476 run's. The trim codes did not change (65 and 0, 92 and 0, 35 and 1).
+   - Scan time: 2.53 to 2.66 us, the two cycles that the seven-cycle fold slots add (R5.1).
+   - Settling: the fold slots settle 45 to 72 ns later and the first slot 48 to 102 ns later, under the new wire
+     loads, every figure within its budget. The fold budget is now 281 ns.
+   - Kick residue: 0.006 to 0.029 mV with the inputs driven as a scan drives them and the dummies in (R5.2),
+     against 0.018 to 0.026 mV on the old bench with its inputs 1 mV apart.
+   - Supply current: 28.79 uA at tt in the 60012f2 run and 28.95 uA now (+0.16 uA). The same deck at the old
+     tolerances gave 28.919 uA, so the new netlist accounts for 0.13 uA and the tolerances for 0.03 uA. At ff_hot,
+     where no row holds the current, it moved from 39.26 to 39.49 uA: 0.19 uA from the netlist (39.452 uA at the
+     old tolerances with abstol 1e-10) and 0.04 uA from the tolerances. The scan is two cycles longer and the mean is taken over it.
+   - Offset sigma 1.930 to 1.866 mV: the comparator's new devices shift the fixed seed's mismatch draws.
+   - Model agreement 0.104 to 0.045 C: the transistors' trip points at tt moved by 0.1 C with the bracket, and the
+     model's (60.232 to 109.944 C) lie within 0.045 C of them.

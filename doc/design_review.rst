@@ -10,7 +10,9 @@ clean-clone sign-off run; its findings are R3.1 to R3.8. The second cut answers 
 three that waited for the model, the flow and the datasheet (DR8, R3.6 and R3.8). The plan of the three-segment
 version was reviewed by reading (R4.1 to R4.6), and the third cut as built, from scans at ss_cold and -20 C and at
 ff_hot and 110 C with the inputs, the comparator's outputs and the rail currents saved (R5.1 to R5.4). The fourth
-cut answers R4.2, R4.3, R4.6 and every R5 row, and ``kotis09`` will answer the rest.
+cut answers R4.3, R4.6, R5.1, R5.2 and R5.4. It measures R4.2, whose targets the power runs still miss, and
+gives the disabled blocks of R5.3 a defined state, while the operating points still step gmin. ``kotis09`` will
+answer R4.1, R4.4 and R4.5.
 
 Findings
 --------
@@ -174,7 +176,9 @@ Findings
      - serious
      - Targets of 90 CPU minutes for ``kotis`` and 10 for the build, no run over 10 CPU minutes, and a
        measured timeline and per-run profile to choose the levers.
-     - the timeline, the profile and the cost table in the design notes' sign-off cost section
+     - the timeline, the profile, the cost table and the attempts on the missed targets in the design
+       notes (sign-off cost of the fourth cut). The clean-clone run of c7f7855 took 146.8 CPU minutes and
+       38.9 minutes, and the power runs keep ``signoff/kotis.toml`` over its 90 CPU minutes
    * - R4.3
      - The specification asks for LU.b and the wide-line spacing to be measured by a script of the
        project's own.

@@ -7,11 +7,13 @@ one scan of under 3 us. One trim word, found at 95 C through the IP's own calibr
 within ±3 C of its threshold. The sensor core and the ladder run from a 1.0 V reference rail, and the comparator and
 the logic from the 1.08 to 1.32 V supply.
 
-This is the third cut: every block is in transistors, the sensor core is drawn and every sensor row reads its
+This is the fourth cut: every block is in transistors, the sensor core is drawn and every sensor row reads its
 extraction, and the controller goes through the kit's stock OpenROAD flow to a routed layout, whose netlist the
 whole-circuit benches run. A real-number SystemVerilog model of the monitor agrees with the transistors, and the
-controller has a self-checking bench around it. The integrator's document is the [datasheet](doc/datasheet.rst).
-The three-segment version for a 0.9 V rail is not built yet (`signoff/pending`).
+controller has a self-checking bench around it. Every net between the analog blocks carries its wire load, the
+comparator cancels its kick and has one defined state while disabled, and the sign-off runs in less CPU time
+than the third cut's. The integrator's document is the [datasheet](doc/datasheet.rst). The three-segment version
+for a 0.9 V rail is not built yet (`signoff/pending`).
 
 ```
  vref 1.0 V ─┬──────────────┬───────────────┐
@@ -34,14 +36,11 @@ The three-segment version for a 0.9 V rail is not built yet (`signoff/pending`).
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit 29f9131 on 2026-12-24 (40.7 minutes
-on 8 cores, 178.7 CPU minutes; SIGNOFF PASS for both `signoff/kotis.toml` and `signoff/kotis_sensor.toml`),
-whose controller took 41 cycles from en to valid. The settling rows and the co-simulated scan time are those of
-the fold slots of seven cycles with the wire loads of the whole-circuit netlist, from single-bench runs
-(`signoff sim signoff/kotis.toml ladder` at each corner, `scan --corner tt --at temp=95`).
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 110 C, bcs passives).
-"Extracted" rows simulate the drawn sensor core's extraction with nothing else in the bench; "schematic" rows hold
-undrawn blocks too (the ladder, the comparator and the controller are schematic or kit cells).
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit c7f7855 on 2026-12-25 (SIGNOFF PASS
+for both `signoff/kotis.toml` and `signoff/kotis_sensor.toml`, only `three_segment` pending). The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 110 C, bcs passives). "Extracted" rows
+simulate the drawn sensor core's extraction with nothing else in the bench; "schematic" rows hold undrawn blocks
+too (the ladder, the comparator and the controller are schematic or kit cells).
 
 | Row | Limit | Typical (tt) | Worst over the corners | From |
 |---|---|---|---|---|
@@ -50,41 +49,42 @@ undrawn blocks too (the ladder, the comparator and the controller are schematic 
 | Slope difference of the segments | at most 15% at tt | 5.2% | | extracted |
 | Sensitivity, stretch (both segments) | at least 3.0 mV/C at tt | 3.28 and 3.12 mV/C | | extracted |
 | Smallest local slope, low and high segment (project rows) | at least 2.0 mV/C | 2.77 and 3.09 mV/C | 2.34 mV/C (ss_cold, low) | extracted |
-| Trip accuracy after the 95 C trim | at most 3 C | 0.44 C | 0.69 C (ff_hot) | schematic |
+| Trip accuracy after the 95 C trim | at most 3 C | 0.42 C | 0.59 C (ff_hot) | schematic |
 | Trim step, either field | at most 1 C | 0.65 C | 0.65 C (ff_hot) | schematic |
-| Scan time, en to valid, routed controller co-simulated | at most 3 us | 2.6585 us at 95 C | | schematic |
+| Scan time, en to valid, routed controller co-simulated | at most 3 us | 2.6586 us | 2.6587 us (ss_cold) | schematic |
 | Flag errors, -20, 75, 95 and 110 C, every corner | 0 | 0 | 0 | schematic |
 | Flag errors, 55, 65, 85, 105 and 114 C, tt | 0 | 0 | | schematic |
-| Supply current, both rails, routed controller in transistors | at most 40 uA at tt | 28.79 uA at 27 C | | schematic |
-| Offset sigma, preamp and StrongARM, 30 samples | at most 3 mV | 1.93 mV | | schematic |
-| Model agreement, six trip points at the transistors' trim codes | at most 0.5 C | 0.104 C | | model against schematic |
-| Logic bench and reset test, failed checks | 0 | 0 (about 520,000 checks) | | RTL and routed netlist |
-| Setup and hold slack, routed controller, slow and fast Liberty with 5% derate | at least 0 | 3.19 and 0.102 ns | | routed layout |
+| Supply current, both rails, routed controller in transistors | at most 40 uA at tt | 28.95 uA at 27 C | | schematic |
+| Offset sigma, preamp and StrongARM, 30 samples | at most 3 mV | 1.87 mV | | schematic |
+| Model agreement, six trip points at the transistors' trim codes | at most 0.5 C | 0.045 C | | model against schematic |
+| Logic bench and reset test, failed checks | 0 | 0 (about 554,000 checks) | | RTL and routed netlist |
+| Setup and hold slack, routed controller, slow and fast Liberty with 5% derate | at least 0 | 3.18 and 0.116 ns | | routed layout |
 | Route violations | 0 | 0 | | routed layout |
+| Sign-off cost of the whole `.ci/run` (no limit of the specification) | 30 minutes aimed at | 38.9 minutes on 8 cores, 146.8 CPU minutes | | this run |
 
 Project rows, each met at every corner. The settling rows run at -20 and 110 C at each corner, and the typical
 figure is the worse of the two at tt.
 
 | Row | Limit | Typical (tt) | Worst over the corners | From |
 |---|---|---|---|---|
-| Flag errors and scan time, routed controller in transistors | 0, at most 3 us | 0, 2.531 us | 0, 2.532 us | schematic |
+| Flag errors and scan time, routed controller in transistors | 0, at most 3 us | 0, 2.6565 us | 0, 2.6569 us (ss_cold) | schematic |
 | Largest trip error, sensor and ladder mismatch, 30 samples trimmed again | at most 3 C | 0.61 C (tt only) | | schematic |
 | vtap settling, 40 mV step, plain slot | at most 187 ns | 103 ns | 124 ns (ss_cold, 110 C) | schematic |
 | vtap settling, 70 mV step, fold slot | at most 281 ns | 149 ns | 190 ns (ss_cold, 110 C) | schematic |
 | vsense settling, plain slot (the tap step's kick) | at most 187 ns | 126 ns | 137 ns (ss_cold, 110 C) | schematic |
 | vsense settling, fold slot | at most 281 ns | 215 ns | 276 ns (ss_cold, -20 C) | schematic |
-| First slot after enable, both inputs | at most 609 ns | 302 ns | 421 ns (ss_cold, -20 C) | schematic |
+| First slot after enable, both inputs | at most 609 ns | 302 ns | 422 ns (ss_cold, -20 C) | schematic |
 | Preamp gain, 0.42 to 0.75 V | at least 8 | 29.5 | 20.9 (ff_hot); 18.8 at ff_hot with 1.08 V | schematic |
-| Kick residue on the inputs, 31 ns after the strobe | at most 0.1 mV | 0.023 mV | 0.026 mV (ff_hot) | schematic |
+| Kick residue on the inputs, 31 ns after the strobe, inputs driven as a scan drives them | at most 0.1 mV | 0.017 mV | 0.029 mV (ss_cold) | schematic |
 | Transmission gate on-resistance, 0.40 to 0.95 V | at most 100 kohm | 31.3 kohm | 79.6 kohm (ss_cold) | schematic |
-| Floating vdd with vref up and vdd off | at most 100 mV | 2.95 mV | 4.94 mV (ff_hot) | schematic |
+| Floating vdd with vref up and vdd off | at most 100 mV | 2.95 mV | 4.99 mV (ff_hot) | schematic |
 | Fold step at 95 C, within the range that fold_trim absorbs | 88 to 114 mV | 99.2 mV | 99.05 mV (ff_hot) | extracted |
 
-The power bench at tt and 95 C (`signoff sim signoff/kotis.toml power --corner tt --at temp=95`) draws
-29.91 uA. With vref up and vdd off (`signoff sim signoff/kotis.toml powerup` at each corner), vref draws 6.8 nA at
-tt, 1.1 nA at ss_cold and 162 nA at ff_hot, and a floating vdd rises by 2.95, 0.56 and 4.94 mV. The trim codes found at 95 C and 1.2 V are 65 and 0 at tt, 92 and 0 at ss_cold, and 35 and 1 at ff_hot.
-The crossings that CI does not run (`make crossings`) and the power-up leakage are recorded in
-`doc/design_notes.rst`.
+The sign-off missed the fourth cut's own cost targets (90 CPU minutes for `signoff/kotis.toml`, 20 minutes on 8
+cores, no simulation over 10 CPU minutes): each power run takes 23 to 25 CPU minutes with the controller in
+transistors, and the three attempts on it are in `doc/design_notes.rst`. The trim codes found at 95 C and 1.2 V
+are 65 and 0 at tt, 92 and 0 at ss_cold, and 35 and 1 at ff_hot. The crossings that CI does not run
+(`make crossings`) and the power-up leakage are recorded in `doc/design_notes.rst`.
 
 ## Drawn sensor core
 
