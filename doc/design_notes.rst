@@ -980,8 +980,11 @@ Cost of the fourth cut
    the machine, and they set the length of the run.
 
    - The shared runs worked as planned: the trip benches ran the three trim searches first, and the scans, the
-     model and the tt bisections found them kept. The power bench's three searches ran again (40 s each); why
-     their digests differ from the trip bench's was not found.
+     model and the tt bisections found them kept. The power bench's three searches ran again (40 s each). Its
+     netlist defines sg13g2_buf_1 and sg13g2_inv_1 twice (the bench's own list and the controller's cells), and
+     ``kotis.ngspice.reached`` joins the two bodies where ngspice keeps the first, so the digests differ although
+     the decks simulate the same circuit. The fix (keep the first definition) is left for the next cut, because it
+     came after this run.
    - The power runs grew from 1,164 s to 1,369 to 1,480 s: the scan is two cycles longer, the netlist holds the
      wire loads, the holds and the dummies, and they now run at the header's tolerances.
    - On a 2-core machine, 146.8 CPU minutes would take about 75 minutes, inside CI's two hours. This was not
