@@ -80,7 +80,9 @@ def reached(deck_parts, netlist_text):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1:
-            current = bodies.setdefault(words[1].lower(), [])
+            # ngspice keeps the first definition and ignores a later one
+            name = words[1].lower()
+            current = bodies.setdefault(name, []) if name not in bodies else []
         elif keyword.startswith(".ends"):
             current = None
         elif current is not None:

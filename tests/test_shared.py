@@ -41,6 +41,12 @@ def test_what_the_deck_simulates_counts():
     assert key(levels={"spice/top.spice": LEVELS["spice/top.spice"].replace("Xu a b", "Xu b a")}) != base
 
 
+def test_a_second_definition_is_ignored_as_ngspice_ignores_it():
+    again = NETLIST + ".subckt used a b\nR1 a b 9k\n.ends\n"
+    assert key(netlist=again) == key()
+    assert key(netlist=".subckt used a b\nR1 a b 9k\n.ends\n" + NETLIST) != key()
+
+
 def test_a_cell_defined_nowhere_fails():
     with pytest.raises(SimulationError, match="used"):
         key(netlist=NETLIST.replace(".subckt used", ".subckt renamed"))
