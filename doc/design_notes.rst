@@ -971,6 +971,9 @@ Cost of the fourth cut
       * - the whole ``.ci/run`` under 175 CPU minutes
         - 146.8
         - met
+      * - the whole ``.ci/run`` in the 30 minutes on 8 cores that the specification aims at
+        - 38.9
+        - missed
 
    Timeline: the build and the tests end at 3.6 minutes. The trip benches run from 3.6 to 7.5, the 17 scans from
    3.6 to 11.6, the power run at tt from 7.5 to 32.2, the ladder, powerup and model benches at 11 to 13, the
