@@ -993,6 +993,13 @@ Cost of the fourth cut
    - On a 2-core machine, 146.8 CPU minutes would take about 75 minutes, inside CI's two hours. This was not
      tried.
 
+Final run
+   The clean-clone run of ``.ci/run`` on commit 2dcca30 (the digest keeps a subcircuit's first definition), with
+   ``../shared`` beside it so that the lock was compared, printed SIGNOFF PASS for both configurations in 36.9
+   minutes on 8 cores and 138.0 CPU minutes (8,224 s user and 55 s system), against 175 CPU minutes and the 30
+   minutes aimed at. The power bench's trim searches now find the trip bench's results (0 s), and its three
+   whole-circuit runs took 1,382 to 1,538 CPU s, each over the 10-minute limit (``signoff/pending``).
+
 Attempts on the missed targets
    The three missed targets all come down to the power run, which takes 23 to 25 CPU minutes with the routed
    controller's 2,372 transistors. Three attempts were made on it, with the figures above and in the profile.
