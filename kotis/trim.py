@@ -3,7 +3,7 @@ import operator
 import os
 from pathlib import Path
 
-from . import decks, ngspice, shared
+from . import decks, ngspice
 from .design import CALIBRATION_C, LOGIC_HIGH, LOGIC_LOW, PITCH_V
 from .search import bisect_crossing, first_true_near, line_root
 from .waves import SimulationError, figure
@@ -15,19 +15,18 @@ AIM_C = 0.1          # half-width of the first bracket: one resolution wide, so 
 class Replayer:
     """Decides slots on the transistors, one ngspice run each, in a folder of its own."""
 
-    def __init__(self, folder, vref, runs=None):
+    def __init__(self, folder, vref, runner=ngspice.run):
         self.header, self.netlist = ngspice.corner_files()
         self.folder = Path(folder)
         self.vref = vref
         self.timer = ngspice.Timer()
-        self.texts = (self.header.read_text(), self.netlist.read_text(),
-                      {level: (decks.ROOT / level).read_text() for level in decks.LEVELS})
-        self.runs = runs or shared.SharedRuns(shared.run_folder())
+        self.runner = runner
         deck = decks.slot_replay(self.header, self.netlist, 27, 1.2, vref, (0, 0), (0, 0), 4)
-        ngspice.check_defined([deck, *self.texts[2].values()], self.texts[1])
+        ngspice.check_defined([deck, *((decks.ROOT / level).read_text() for level in decks.LEVELS)],
+                              self.netlist.read_text())
 
     def _run(self, deck, name):
-        figures, cpu = self.runs.run(shared.digest(deck, *self.texts), deck, self.folder, name)
+        figures, _, cpu = self.runner(deck, self.folder, name)
         self.timer.add(cpu)
         return figures
 
