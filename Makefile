@@ -57,10 +57,27 @@ test: all
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# every configuration is run even after one fails, and the target fails if any did
+# Every configuration signs off at once, each in its own folder under build/signoff with its log in build/check,
+# so that the short ones fill the cores that the long power runs leave idle. The drawn cores' configurations end
+# first and run at a lower priority, so that they never slow the main configuration's longest runs. The logs are
+# printed whole once every run has ended, then each verdict; the target fails if any configuration failed.
+LOW_PRIORITY := $(wildcard signoff/*_sensor.toml)
+
 check: test
-	@status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=1; done; \
-	echo "Pending rows (signoff/pending):"; cat signoff/pending; exit $$status
+	@rm -rf build/check && mkdir -p build/check
+	@for config in $(CONFIGURATIONS); do \
+		name=$$(basename $$config .toml); \
+		nice=0; case " $(LOW_PRIORITY) " in *" $$config "*) nice=10;; esac; \
+		echo "signoff run $$config (nice $$nice), log in build/check/$$name.log"; \
+		( nice -n $$nice signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGURATIONS); do \
+		name=$$(basename $$config .toml); echo; echo "=== signoff run $$config"; cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; echo; echo "Verdicts:"; for config in $(CONFIGURATIONS); do \
+		name=$$(basename $$config .toml); \
+		printf '%-32s %s (exit %s)\n' "$$config" "$$(tail -n 1 build/check/$$name.log)" "$$(cat build/check/$$name.status)"; \
+	done; echo "Pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 # one whole-circuit scan at tt and a chosen die temperature, controller co-simulated: flags, scan time
 monitor: all

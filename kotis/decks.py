@@ -70,25 +70,32 @@ def includes(header, netlist):
     return [f".include {header}", f".include {netlist}"] + [f".include {ROOT / level}" for level in LEVELS]
 
 
-def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles):
-    """One slot on the analog path: the previous slot's last cycle with its strobe, then the slot's cycles.
+def slot_replay(header, netlist, temperature, vdd, vref, previous, slots, cycles):
+    """Slots on the analog path after the previous slot's last cycle with its strobe.
 
-    previous and slot are (tap, fold). The tap and fold move at the slot's first rising edge and the strobe is high
-    for the high phase of its last cycle; decision is read just before the falling edge that samples it.
+    previous and each of slots are (tap, fold), and every slot lasts cycles. A slot's tap and fold move at its first
+    rising edge and the strobe is high for the high phase of its last cycle. Prints decision1_v, decision2_v and so
+    on, each read just before the falling edge that samples it.
     """
-    edges = [FIRST_EDGE + cycle * PERIOD for cycle in range(cycles + 1)]
-    start, strobe_edge = edges[1], edges[cycles]
-    sample = strobe_edge + PERIOD / 2 - 0.5e-9
+    if not slots:
+        raise ValueError("a replay needs at least one slot")
+    edges = [FIRST_EDGE + cycle * PERIOD for cycle in range(len(slots) * cycles + 1)]
+    starts = [edges[1 + index * cycles] for index in range(len(slots))]
+    strobes = [edges[(index + 1) * cycles] for index in range(len(slots))]
+    samples = [edge + PERIOD / 2 - 0.5e-9 for edge in strobes]
     high = vdd
     lines = ["* KOTIS slot replay", *includes(header, netlist), f".temp {temperature}", *supplies(vref, vdd)]
-    (row_before, col_before), (row_after, col_after) = one_hot(previous[0]), one_hot(slot[0])
-    for name, before, after in (("row", row_before, row_after), ("col", col_before, col_after)):
+    selected = [one_hot(tap) for tap, _ in (previous, *slots)]
+    for name, position in (("row", 0), ("col", 1)):
         for index in range(16):
-            points = [(0, high * (index == before)), (start, high * (index == after))]
+            points = [(0, high * (selected[0][position] == index))]
+            points += [(start, high * (choice[position] == index)) for start, choice in zip(starts, selected[1:])]
             lines += driver(f"{name}[{index}]", points)
-    lines += driver("fold", [(0, high * previous[1]), (start, high * slot[1])])
+    lines += driver("fold", [(0, high * previous[1])] + [(start, high * fold) for start, (_, fold) in zip(starts, slots)])
     lines += driver("en", [(0, high)])
-    strobe = [(0, 0), (edges[0], high), (edges[0] + PERIOD / 2, 0), (strobe_edge, high), (strobe_edge + PERIOD / 2, 0)]
+    strobe = [(0, 0)]
+    for edge in (edges[0], *strobes):
+        strobe += [(edge, high), (edge + PERIOD / 2, 0)]
     lines += driver("strobe", strobe)
     lines += [wrap(["Xanalog", "vref", "vdd", "0", "en", "fold", *bus("row", 16), *bus("col", 16), "strobe", "decision",
                     "kotis_analog"]),
@@ -99,8 +106,9 @@ def slot_replay(header, netlist, temperature, vdd, vref, previous, slot, cycles)
               "* the trapezoidal rule and a 5 ns step ceiling moved the margin at the strobe by 0.02 uV at a trip point,",
               "* against 160 uV for 0.05 C, and saved 41% of the iterations",
               ".option klu method=trap",
-              f".tran 1n {sample + 1e-9:.6e} 0 5n",
-              f".meas tran decision_v find v(decision) at={sample:.6e}",
+              f".tran 1n {samples[-1] + 1e-9:.6e} 0 5n",
+              *[f".meas tran decision{index}_v find v(decision) at={sample:.6e}"
+                for index, sample in enumerate(samples, start=1)],
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -290,6 +298,42 @@ def static_path(header, netlist, vdd, vref, tap, fold, temperature):
               "let vsense_v = v(xanalog.vsense)",
               'echo "vtap_v = $&vtap_v"',
               'echo "vsense_v = $&vsense_v"',
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def static_levels(header, netlist, vdd, vref, tap, taps, temperature):
+    """The path held on one tap with the strobe low, at two operating points, fold released and then asserted.
+
+    Prints vtap_released_v, vsense_released_v, vtap_folded_v and vsense_folded_v, and the string's own voltage at each
+    of taps (tap17_v), with the fold released.
+    """
+    lines = ["* KOTIS analog path, static levels", *includes(header, netlist), f".temp {temperature}",
+             *supplies(vref, vdd)]
+    row, col = one_hot(tap)
+    for name, selected in (("row", row), ("col", col)):
+        for index in range(16):
+            lines += driver(f"{name}[{index}]", [(0, vdd * (index == selected))])
+    wire, impedance = source_impedance("fold_source")
+    lines += ["Vfold_source fold_source 0 DC 0", *impedance, f"Xdrive_fold_source fold {wire} vdrv 0 sg13g2_buf_1"]
+    lines += driver("en", [(0, vdd)])
+    lines += driver("strobe", [(0, 0)])
+    echoes = []
+    for state, point in (("released", 0), ("folded", 1)):
+        for name, node in (("vtap", "xanalog.vtap"), ("vsense", "xanalog.vsense")):
+            echoes += [f"let {name}_{state}_v = v({node})[{point}]", f'echo "{name}_{state}_v = $&{name}_{state}_v"']
+    for string_tap in taps:
+        one_hot(string_tap)
+        echoes += [f"let tap{string_tap}_v = v(xanalog.xladder.tap{string_tap})[0]",
+                   f'echo "tap{string_tap}_v = $&tap{string_tap}_v"']
+    lines += [wrap(["Xanalog", "vref", "vdd", "0", "en", "fold", *bus("row", 16), *bus("col", 16), "strobe", "decision",
+                    "kotis_analog"]),
+              "* the default sparse solver finds no pivot at some taps and takes minutes over gmin stepping",
+              ".option klu",
+              ".control",
+              f"dc Vfold_source 0 {vdd:.4g} {vdd:.4g}",
+              *echoes,
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"

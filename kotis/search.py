@@ -23,14 +23,15 @@ def first_true(low, high, decide):
     return top, top == low
 
 
-def first_true_near(low, high, guess, decide):
+def first_true_near(low, high, guess, decide, known=None):
     """As first_true, started from a guess: a false at guess - 1 and a true at guess end it in two decisions.
 
-    Otherwise it walks away from the guess in doubling strides until the answer is bracketed, then bisects.
+    Otherwise it walks away from the guess in doubling strides until the answer is bracketed, then bisects. known
+    holds codes already decided ({code: bool}), which are not decided again.
     """
     if low > high:
         raise ValueError("empty range")
-    seen = {}
+    seen = dict(known or {})
 
     def ask(code):
         if code not in seen:

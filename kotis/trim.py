@@ -1,10 +1,9 @@
-import math
 import operator
 import os
 from pathlib import Path
 
 from . import decks, ngspice
-from .design import CALIBRATION_C, LOGIC_HIGH, LOGIC_LOW, PITCH_V
+from .design import CALIBRATION_C, LOGIC_HIGH, LOGIC_LOW
 from .search import bisect_crossing, first_true_near, line_root
 from .waves import SimulationError, figure
 
@@ -21,7 +20,7 @@ class Replayer:
         self.vref = vref
         self.timer = ngspice.Timer()
         self.runner = runner
-        deck = decks.slot_replay(self.header, self.netlist, 27, 1.2, vref, (0, 0), (0, 0), 4)
+        deck = decks.slot_replay(self.header, self.netlist, 27, 1.2, vref, (0, 0), [(0, 0)], 4)
         ngspice.check_defined([deck, *((decks.ROOT / level).read_text() for level in decks.LEVELS)],
                               self.netlist.read_text())
 
@@ -32,15 +31,20 @@ class Replayer:
 
     def decide(self, temperature, vdd, previous, slot, cycles):
         """1 when the comparator reads hot (sensor below the tap) at the end of the slot."""
-        deck = decks.slot_replay(self.header, self.netlist, temperature, vdd, self.vref, previous, slot, cycles)
+        return self.decide_slots(temperature, vdd, previous, [slot], cycles)[0]
+
+    def decide_slots(self, temperature, vdd, previous, slots, cycles):
+        """The decision of each slot, 1 for hot, the slots run one after the other in one replay."""
+        deck = decks.slot_replay(self.header, self.netlist, temperature, vdd, self.vref, previous, slots, cycles)
         name = f"replay_{self.timer.runs:04d}"
         figures = self._run(deck, name)
-        volts = figure(figures, "decision_v")
-        if volts > LOGIC_HIGH * vdd:
-            return 1
-        if volts < LOGIC_LOW * vdd:
-            return 0
-        raise SimulationError(f"{name}: the decision is {volts:.3f} V, no logic level")
+        return [level(figure(figures, f"decision{index}_v"), vdd, f"{name}, slot {index}")
+                for index in range(1, len(slots) + 1)]
+
+    def levels(self, temperature, vdd, tap, taps):
+        """figures of decks.static_levels: vtap and vsense in both fold states and the string at taps."""
+        deck = decks.static_levels(self.header, self.netlist, vdd, self.vref, tap, sorted(set(taps)), temperature)
+        return self._run(deck, f"levels_{self.timer.runs:04d}")
 
     def static(self, temperature, vdd, tap, fold):
         """(vtap, vsense) with the path held on one tap, from an operating point."""
@@ -56,33 +60,68 @@ class Replayer:
         return line_root(ends, margins, near - reach, near + reach)
 
 
-def first_hot_code(replayer, table, vdd, codes, tap_of):
-    """The first code whose calibration slot reads hot, searched from an operating-point estimate."""
-    cycles = table.timing.slot_cycles[1]
-    start = codes[len(codes) // 2]
-    tap, fold = tap_of(start)
-    vtap, vsense = replayer.static(CALIBRATION_C, vdd, tap, fold)
-    wanted = tap + math.floor((vsense - vtap) / PITCH_V) + 1
-    guess = next((code for code in codes if tap_of(code)[0] >= wanted), codes[-1])
+def level(volts, vdd, name):
+    """1 or 0 from a logic node's voltage; a level between the thresholds fails."""
+    if volts > LOGIC_HIGH * vdd:
+        return 1
+    if volts < LOGIC_LOW * vdd:
+        return 0
+    raise SimulationError(f"{name}: the decision is {volts:.3f} V, no logic level")
+
+
+def aim(codes, tap_of, sense_v, tap_v):
+    """The first code whose tap lies above the sensor's level, from static levels; tap_v maps a tap to its voltage.
+
+    The last code when none does.
+    """
+    return next((code for code in codes if tap_v(tap_of(code)[0]) > sense_v), codes[-1])
+
+
+def first_hot_code(replayer, cycles, vdd, codes, tap_of, guess):
+    """The first code whose calibration slot reads hot, closed by replays from the aimed guess.
+
+    The first replay decides guess - 1 and then guess in two slots, as a tester's next scan compares the next code.
+    Where the aim was off, single replays walk from there.
+    """
+    seen = {}
+    if codes[0] < guess:
+        previous = tap_of(guess - 1)
+        seen[guess - 1], seen[guess] = replayer.decide_slots(CALIBRATION_C, vdd, previous,
+                                                              [previous, tap_of(guess)], cycles)
 
     def hot(code):
         slot = tap_of(code)
         return replayer.decide(CALIBRATION_C, vdd, slot, slot, cycles)
 
-    return first_true_near(codes[0], codes[-1], guess, hot)
+    return first_true_near(codes[0], codes[-1], guess, hot, known=seen)
 
 
 def search(replayer, table, vdd):
     """Trim codes as a tester finds them at 95 C through the calibration mode.
 
     trim: the first code at which the high calibration tap (fold released) reads hot; then fold_trim likewise against
-    the low calibration tap (fold asserted). Each decision replays a calibration slot from a settled previous one;
-    an operating point aims the first replay, and the replays alone decide.
+    the low calibration tap (fold asserted). One deck of operating points gives the sensor's level in both fold
+    states and the string's taps, which aim each field; replays of the calibration slot decide the aimed code and
+    the one below it, and the replays alone decide.
     """
-    trim, trim_saturated = first_hot_code(replayer, table, vdd, list(range(128)),
-                                          lambda code: table.cal("high", code, 0))
-    fold_trim, fold_saturated = first_hot_code(replayer, table, vdd, list(range(-8, 8)),
-                                               lambda code: table.cal("low", trim, code))
+    cycles = table.timing.slot_cycles[1]
+    trims, fold_trims = list(range(128)), list(range(-8, 8))
+    high = [table.cal("high", code, 0) for code in trims]
+    low = [table.cal("low", code, fold) for code in trims for fold in fold_trims]
+    held = high[len(high) // 2][0]
+    levels = replayer.levels(CALIBRATION_C, vdd, held, [tap for tap, _ in high + low])
+    offset = figure(levels, "vtap_released_v") - figure(levels, f"tap{held}_v")
+
+    def tap_v(tap):
+        return figure(levels, f"tap{tap}_v") + offset
+
+    high_tap = lambda code: table.cal("high", code, 0)
+    guess = aim(trims, high_tap, figure(levels, "vsense_released_v"), tap_v)
+    trim, trim_saturated = first_hot_code(replayer, cycles, vdd, trims, high_tap, guess)
+
+    low_tap = lambda code: table.cal("low", trim, code)
+    guess = aim(fold_trims, low_tap, figure(levels, "vsense_folded_v"), tap_v)
+    fold_trim, fold_saturated = first_hot_code(replayer, cycles, vdd, fold_trims, low_tap, guess)
     return trim, fold_trim, trim_saturated or fold_saturated
 
 
