@@ -3,18 +3,23 @@ import numpy as np
 from .design import LOGIC_HIGH, LOGIC_LOW
 
 
-def crossing(time, volts, level, rising=True, after=0.0):
-    """First time after `after` at which volts crosses level in the given direction, linearly interpolated."""
+def crossings(time, volts, level, rising=True, after=0.0):
+    """Every time after `after` at which volts crosses level in the given direction, linearly interpolated."""
     time, volts = np.asarray(time, float), np.asarray(volts, float)
     if time.shape != volts.shape or len(time) < 2:
         raise ValueError("time and voltage must be vectors of one length")
     over = (volts - level) if rising else (level - volts)
     hits = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0) & (time[1:] > after))
-    if not len(hits):
+    shares = over[hits] / (over[hits] - over[hits + 1])
+    return [float(value) for value in time[hits] + shares * (time[hits + 1] - time[hits])]
+
+
+def crossing(time, volts, level, rising=True, after=0.0):
+    """First time after `after` at which volts crosses level in the given direction, linearly interpolated."""
+    found = crossings(time, volts, level, rising, after)
+    if not found:
         raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after} s")
-    index = hits[0]
-    share = over[index] / (over[index] - over[index + 1])
-    return float(time[index] + share * (time[index + 1] - time[index]))
+    return found[0]
 
 
 def mean(time, values, start, stop):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kotis.edges import crossing, level, mean, settle_time
+from kotis.edges import crossing, crossings, level, mean, settle_time
 
 TIME = np.linspace(0, 100e-9, 1001)
 RAMP_UP = np.clip((TIME - 40e-9) / 10e-9, 0, 1) * 1.2
@@ -21,6 +21,14 @@ def test_swapped_edge_is_not_found():
 def test_crossing_after_a_time():
     pulse = np.where((TIME > 20e-9) & (TIME < 30e-9), 1.2, 0.0) + RAMP_UP
     assert crossing(TIME, pulse, 0.6, after=35e-9) == pytest.approx(45e-9, abs=1e-12)
+
+
+def test_every_crossing_of_a_pulse_train():
+    train = sum(np.clip((TIME - start) / 1e-9, 0, 1) - np.clip((TIME - start - 10e-9) / 1e-9, 0, 1)
+                for start in (20e-9, 50e-9, 80e-9)) * 1.2
+    assert crossings(TIME, train, 0.6) == pytest.approx([20.5e-9, 50.5e-9, 80.5e-9], abs=1e-12)
+    assert crossings(TIME, train, 0.6, rising=False, after=40e-9) == pytest.approx([60.5e-9, 90.5e-9], abs=1e-12)
+    assert crossings(TIME, RAMP_UP, 0.6, rising=False) == []
 
 
 def test_mean_of_a_known_current():
