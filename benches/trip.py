@@ -37,6 +37,7 @@ def main():
     started = time.monotonic()
 
     code, fold_code, saturated = trim.search(replayer, table, settings["vdd_nominal"])
+    search_runs, search_cpu = replayer.timer.runs, replayer.timer.cpu
     thresholds = table.timing.thresholds
     found = trim.trip_points(replayer, table, settings["vdd"], code, fold_code)
     steps = trim_steps(replayer, table, settings["vdd"], found, code, fold_code)
@@ -50,6 +51,8 @@ def main():
         print(f"trip_{threshold}c = {trips[threshold]:.3f}")
     print(f"trip_error_c = {error:.3f}")
     print(f"trim_step_c = {max(steps):.3f}")
+    print(f"search_runs = {search_runs}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
     print(f"ngspice_runs = {replayer.timer.runs}")
     print(f"replay_cpu_s = {replayer.timer.cpu:.1f}")
     print(f"bench_wall_s = {time.monotonic() - started:.1f}")

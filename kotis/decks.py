@@ -104,9 +104,10 @@ def slot_replay(header, netlist, temperature, vdd, vref, previous, slots, cycles
               "Xstrobe_n strobe_n strobe vdd 0 sg13g2_inv_1",
               ".save v(decision)",
               "* the trapezoidal rule and a 5 ns step ceiling moved the margin at the strobe by 0.02 uV at a trip point,",
-              "* against 160 uV for 0.05 C, and saved 41% of the iterations",
+              "* against 160 uV for 0.05 C, and saved 41% of the iterations. A 20 ns ceiling gave the same trip points",
+              "* at every corner with 7 to 12% fewer iterations; reltol 1e-3 did not (a replay 0.3 mV cold read hot).",
               ".option klu method=trap",
-              f".tran 1n {samples[-1] + 1e-9:.6e} 0 5n",
+              f".tran 1n {samples[-1] + 1e-9:.6e} 0 20n",
               *[f".meas tran decision{index}_v find v(decision) at={sample:.6e}"
                 for index, sample in enumerate(samples, start=1)],
               ".end"]
