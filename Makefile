@@ -60,7 +60,8 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Every configuration signs off at once, each in its own folder under build/signoff with its log in build/check,
 # so that the short ones fill the cores that the long power runs leave idle. The drawn cores' configurations end
 # first and run at a lower priority, so that they never slow the main configuration's longest runs. The logs are
-# printed whole once every run has ended, then each verdict; the target fails if any configuration failed.
+# printed whole once every run has ended, then each verdict with its CPU time (the shell's children's times) and
+# wall time; the target fails if any configuration failed.
 LOW_PRIORITY := $(wildcard signoff/*_sensor.toml)
 
 check: test
@@ -69,14 +70,20 @@ check: test
 		name=$$(basename $$config .toml); \
 		nice=0; case " $(LOW_PRIORITY) " in *" $$config "*) nice=10;; esac; \
 		echo "signoff run $$config (nice $$nice), log in build/check/$$name.log"; \
-		( nice -n $$nice signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+		( start=$$(date +%s); nice -n $$nice signoff run $$config > build/check/$$name.log 2>&1; \
+		  echo $$? > build/check/$$name.status; echo $$(( $$(date +%s) - start )) > build/check/$$name.wall; \
+		  times > build/check/$$name.times ) & \
 	done; wait
 	@status=0; for config in $(CONFIGURATIONS); do \
 		name=$$(basename $$config .toml); echo; echo "=== signoff run $$config"; cat build/check/$$name.log; \
 		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; echo; echo "Verdicts:"; for config in $(CONFIGURATIONS); do \
 		name=$$(basename $$config .toml); \
-		printf '%-32s %s (exit %s)\n' "$$config" "$$(tail -n 1 build/check/$$name.log)" "$$(cat build/check/$$name.status)"; \
+		cpu=$$(awk 'NR == 2 { for (i = 1; i <= NF; i++) { split($$i, part, "m"); total += part[1] * 60 + part[2] } } \
+			END { printf "%.1f", total / 60 }' build/check/$$name.times); \
+		wall=$$(awk '{ printf "%.1f", $$1 / 60 }' build/check/$$name.wall); \
+		printf '%-32s %s (exit %s, %s CPU minutes, %s minutes)\n' "$$config" "$$(tail -n 1 build/check/$$name.log)" \
+			"$$(cat build/check/$$name.status)" "$$cpu" "$$wall"; \
 	done; echo "Pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 # one whole-circuit scan at tt and a chosen die temperature, controller co-simulated: flags, scan time

@@ -363,7 +363,16 @@ Operating points that still step gmin
 
    The reported node moves between string nodes of the ladder, sensor rppd nodes and the stack nodes of the
    routed controller's NOR4 cells, so it shows where Newton's start from 0 V fails rather than a node that floats.
-   The stepping costs about 2 CPU s of a scan and 7 s of a power run. It stays open.
+   The stepping costs about 2 CPU s of a scan and 7 s of a power run.
+
+   In the trip bench at tt and ss_cold (``signoff sim signoff/kotis.toml trip``, 0c181aa) all 90 operating points
+   completed by dynamic gmin stepping. 69 first printed the singular-matrix warning, naming 35 different nodes,
+   and 21 printed none. Replays that differ only in their .temp line, 0.2 C apart, named ``bottom9`` and
+   ``bottom28`` of the ladder's string, or ``bottom31`` and ``bottom2``. Other decks named the noise node of a PSP
+   device (``xs144.xm1.nsg13_lv_nmos#NOI``) or nodes of the drawn sensor's rppd. A floating net would be named
+   every time, so the warning marks where Newton's first step from 0 V fails inside the models and the long
+   resistor strings, not a net without a DC path. The disabled state is defined (R5.3), and the stepping is
+   left as it is.
 
 Power run at the edge of its step control
    With the controller in transistors the step follows the truncation error, and nearly every looser setting
@@ -1180,3 +1189,119 @@ Figures before and after
    - Offset sigma 1.930 to 1.866 mV: the comparator's new devices shift the fixed seed's mismatch draws.
    - Model agreement 0.104 to 0.045 C: the transistors' trip points at tt moved by 0.1 C with the bracket, and the
      model's (60.232 to 109.944 C) lie within 0.045 C of them.
+
+Sign-off cost of the fifth cut
+------------------------------
+
+The fifth cut removes the shared results (R6.1), so every bench runs its own trim search and bisections. Its
+budget is 135 CPU minutes for ``signoff/kotis.toml`` with nothing shared, and 240 CPU minutes and 40 minutes on 8
+cores for both versions together, configurations side by side. A trim search should cost at most 15 CPU s.
+
+Baseline with nothing shared
+   The clean-clone run of ``.ci/run`` on commit 9a80993 (shared results removed, no lever yet), with ``../shared``
+   beside it and an empty HOME, printed SIGNOFF PASS for ``signoff/kotis.toml`` (3 of 3 faults) and
+   ``signoff/kotis_sensor.toml``, in 161.7 CPU minutes (9,630 s user and 72 s system) and 43.4 minutes on 8 cores.
+   The power-run study below shared the machine with one to three simulations of its own for the whole run, so
+   these CPU figures are high by the same 10 to 25% as in earlier loaded runs. The configurations ran one after
+   the other, as the Makefile then had it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU minutes
+        - Each run
+      * - power, controller in transistors
+        - 3
+        - 73.5, and 1.9 of trim search
+        - 1,440 to 1,515 s, and 38 to 40 s of search
+      * - scan, controller co-simulated
+        - 17
+        - 39.3, and 11.4 of trim search
+        - 117 to 156 s, and 36 to 45 s of search
+      * - trip (trim search, six bisections, trim steps)
+        - 3
+        - 12.2
+        - 243 to 245 s, 48 ngspice runs each
+      * - ladder
+        - 6
+        - 4.9
+        - 48 to 51 s
+      * - model (block fits, its own trim search and bisections)
+        - 1
+        - 3.2
+        - 190 s, 33 ngspice runs
+      * - the rest: build, tests, decks, logic and flow benches, faults, the drawn core's configuration
+        -
+        - 15.3
+        - 
+      * - total
+        -
+        - 161.7
+        -
+
+   Timeline (ngspice processes sampled every 10 s): the build and tests end at 3.0 minutes, the trip benches run
+   from 3.0 to 8.0 and the scans from 3.0 to 15.2. The power run at tt runs from 8.1 to 35.4 minutes, those at
+   ss_cold and ff_hot from 17.0 and 17.2 to 42.9 and 41.9. Every other run has ended by 18.2 minutes, and the
+   faults and the drawn core's configuration take the last half minute. The mean number of busy simulations in
+   each five minutes was 3.2, 7.6, 7.9, 5.3, 3.0, 3.0, 2.9, 2.1 and 1.1. Without sharing, the 20 trim searches of
+   the scan and power benches cost 13.3 CPU minutes (two operating points and four single-slot replays, 36 to 45
+   CPU s each), and the trip and model benches run four more.
+
+Levers
+   Each lever was measured on one bench before the next was tried, with the figures of the rows that it touches
+   compared on the same netlist.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lever
+        - Measured on
+        - Before
+        - After
+      * - Trim search aimed by one deck of operating points (the sensor's level in both fold states and the
+          string at every candidate tap) and closed by one two-slot replay for each field, which decides the
+          aimed code after the one below it
+        - the old and new searches side by side at tt under the same load (scratch runs); the trip bench at
+          each corner
+        - two operating points and four single-slot replays, 67 CPU s; trip bench 48 runs, 243 to 245 s in the
+          9a80993 run
+        - one operating-point deck and two two-slot replays, 52 CPU s; trip bench 45 runs, 231 to 233 s
+          (``signoff sim signoff/kotis.toml trip``, d9030c1, with two helpers' runs beside it), the same codes
+          and trip points
+      * - Slot replays with a 20 ns step ceiling instead of 5 ns
+        - the trip bench at each corner, both copies side by side
+        - search 37.2 to 37.4 s, bench 279 to 283 s
+        - search 33.1 to 35.9 s, bench 257 to 269 s, every trip point, trim code and trim step the same to the
+          printed digit
+      * - Configurations signed off side by side, the drawn core's at nice 10
+        - the clean-clone run
+        - one after the other
+        - see the final run
+
+   - The aim is right at every corner: the first replay of each field reads cold at the code below the aim and
+     hot at the aim, so no walk is needed, and the searches return 65 and 0 at tt, 92 and 0 at ss_cold and 35 and
+     1 at ff_hot, as before.
+   - Copies of a two-slot replay at tt with reltol 1e-3 took 36 to 47% fewer iterations and moved vtap - vsense at
+     the strobe by about 0.1 uV, but at ff_hot a replay of the 90 C slot at 89.48 C read hot with vtap 0.31 mV
+     below vsense at the strobe, where the trip point is 90.22 C. The same deck read cold at reltol 1e-4 with a 5
+     or 20 ns ceiling and at 1e-3 with 5 ns. The StrongARM's regeneration from a small input is what the coarser
+     tolerance gets wrong, and it is what a trip bisection asks for, so the replays keep the header's reltol.
+
+Attempts on the search's 15 CPU s
+   A two-slot replay takes 1,239 to 1,718 Newton iterations on 6,388 equations, and 84% of its transient is
+   device evaluation (the ladder's 272 transmission gates and 518 rppd segments, the sensor, the comparator and
+   the kit buffers of the bench). A search needs a decision on each side of each field's code, four slots, and
+   four slots of transient alone cost more than 15 CPU s on this machine.
+
+   1. Aim by operating points and close by two two-slot replays (kept): 3 runs instead of 6, about 0.78 of the
+      old search's CPU time.
+   2. reltol 1e-3 and a 20 ns ceiling in the replays: 47% fewer iterations, but a wrong decision at ff_hot
+      (above), so not kept.
+   3. A 20 ns ceiling at the header's reltol (kept): 4 to 11% less.
+
+   A single replay of all four slots would save one deck load and operating point (about 3 s), but it puts a
+   fold change and a tap change inside the 5-cycle calibration slot, which a calibration scan never does (every
+   slot of a calibration scan compares the same tap), so it was not tried. The best figure is in
+   ``signoff/pending`` (``trim_search_cpu``).

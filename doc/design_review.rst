@@ -11,8 +11,9 @@ three that waited for the model, the flow and the datasheet (DR8, R3.6 and R3.8)
 version was reviewed by reading (R4.1 to R4.6), and the third cut as built, from scans at ss_cold and -20 C and at
 ff_hot and 110 C with the inputs, the comparator's outputs and the rail currents saved (R5.1 to R5.4). The fourth
 cut answers R4.3, R4.6, R5.1, R5.2 and R5.4. It measures R4.2, whose targets the power runs still miss, and
-gives the disabled blocks of R5.3 a defined state, while the operating points still step gmin. ``kotis09`` will
-answer R4.1, R4.4 and R4.5.
+gives the disabled blocks of R5.3 a defined state, while the operating points still step gmin. The fourth cut as
+built was reviewed from its clean-clone sign-off run and from whole-circuit runs long enough for a second scan
+(R6.1 to R6.4). The fifth cut answers them and closes R5.3. ``kotis09`` will answer R4.1, R4.4 and R4.5.
 
 Findings
 --------
@@ -231,8 +232,8 @@ Findings
      - moderate
      - Minimum PMOS gated by en hold the sixteen row buses and vtap at vref while disabled, and the
        comparator's tails, common node and latch while disabled. The operating points still complete by
-       gmin stepping, also in the enabled static and replay decks, so this part stays open (design
-       notes, operating points that still step gmin).
+       gmin stepping, also in the enabled static and replay decks. The node that the warning names
+       belongs to the models (R6.4), so this is closed.
      - the ladder bench's startup row, the powerup bench, the comparator's disabled operating point
        (12 iterations, ``hot`` low) and ``tests/test_comparator.py``
    * - R5.4
@@ -240,6 +241,46 @@ Findings
      - minor
      - The comment gives the reason that holds: the length sets the low segment's 95 C level.
      - ``xschem/kotis_sensor.sch``
+   * - R6.1
+     - Benches shared results. A module kept the printed figures of a deck under a digest in a folder
+       that every bench of a sign-off run reached, so the scan, power and model benches took their trim
+       searches and bisections from the trip bench. A bench alone gave its figures from other runs than
+       in the sign-off, and the digest left out the header's comment and .temp lines.
+     - serious
+     - The module, its use and its tests are gone. Every bench runs its own trim search, and the model
+       bench its own bisections. The search is aimed by one deck of operating points and closed by two
+       slot replays, so that the cost of the unshared searches is partly won back.
+     - ``search_runs`` and ``search_cpu_s`` of the trip bench at each corner; the cost table of the
+       clean-clone run (design notes, sign-off cost of the fifth cut)
+   * - R6.2
+     - In the 4a6b2e0 sign-off every run but the three power runs had ended by 13 minutes, and five of
+       the eight cores stood idle for the last 23 minutes. Each power run takes 22 to 25 CPU minutes,
+       and looser step control stops with a time step too small inside the clock source's ramps.
+     - serious
+     - ``make check`` signs off every configuration at once, each in its own folder, with the drawn
+       core's configuration at a lower priority, so that ``kotis09`` will fill the idle cores. The
+       cause at the clock edges was looked for once more (design notes); no cheaper setting kept every
+       figure, so the power run keeps the header's tolerances.
+     - the timeline of the clean-clone run; ``power_function``, ``power_scan_time`` and
+       ``supply_current``
+   * - R6.3
+     - Every whole-circuit run stopped one cycle after the first valid, so the first slot of a later
+       scan, where the fold falls after the 80 C slot, was held only by the ladder bench. At ss_cold and
+       -20 C vsense settles 273.8 ns after the fold falls, against 281 ns.
+     - moderate
+     - The continuous bench scans twice with en held high, the controller co-simulated, and judges the
+       second scan's flags and valid.
+     - ``continuous_function`` and ``continuous_valid`` at ss_cold and -20 C, which every version
+       carries
+   * - R6.4
+     - Every gmin-stepped operating point starts with a singular-matrix warning. The node that it names
+       moves between decks that differ only in their .temp line: the noise node of a PSP device, string
+       nodes of the ladder and nodes of the drawn sensor's rppd.
+     - minor
+     - No circuit change. The named nodes are internal to the models and to the resistor strings, not a
+       floating net, and the design notes say so. R5.3 is closed with it.
+     - the operating-point logs of the trip bench at tt and ss_cold (design notes, operating points
+       that still step gmin)
 
 Handled differently from the specification
 ------------------------------------------
