@@ -1305,3 +1305,14 @@ Attempts on the search's 15 CPU s
    fold change and a tap change inside the 5-cycle calibration slot, which a calibration scan never does (every
    slot of a calibration scan compares the same tap), so it was not tried. The best figure is in
    ``signoff/pending`` (``trim_search_cpu``).
+
+Continuous scanning
+   The continuous bench runs two scans with en held high, the routed controller co-simulated, at ss_cold and
+   -20 C, and judges the second scan (R6.3). Its run (``signoff sim signoff/kotis.toml continuous --corner ss_cold
+   --at temp=-20``, 67bbcf8) read all six flags clear in both scans with no error, valid high throughout, the
+   second flag load 2.1875 us (35 periods) after the first, and vsense at the first strobe of the second scan
+   0.066 mV from where it stood in the first. vsense came within 0.3 mV of its final value 273.7 ns after the fold
+   fell, against the 281 ns before the strobe. The run took 240 CPU s and its trim search 40 s. At -20 C every
+   flag is clear in both scans, so the flag row cannot tell a reloaded flag word from one left as it was. The
+   logic bench's temperature sweeps, which judge the flags of scan after scan around the model, hold the reload.
+   Every threshold reads cold at -20 C, so a wrong decision anywhere in the second scan would set a flag.

@@ -179,10 +179,26 @@ def _whole_stimulus(vdd, enable, cal, trim, fold_trim):
     return lines
 
 
-# The controller in transistors runs at the header's own tolerances. Every looser step control tried (reltol 1e-3
-# with trtol 1, the trapezoidal rule, a larger ceiling, a looser chgtol) stopped with a time step too small at one
-# corner or another.
-WHOLE_SOLVER = (".option klu", ".tran 2n {stop:.6e}")
+# The controller in transistors runs at reltol 1e-3 and trtol 1 only with breakpoints inside the clock's ramps
+# (edge_breakpoints). Without them one long step crosses the clock tree's switching, Newton's solution turns to
+# NaN, every retry starts from it, and the run stops with a time step too small (at ff_hot, 520 ns).
+WHOLE_SOLVER = (".option klu reltol=1e-3 trtol=1", ".tran 2n {stop:.6e}")
+BREAKPOINTS_AFTER_RAMP = (0.5e-9, 0.6e-9, 0.7e-9)
+
+
+def edge_breakpoints(stop):
+    """A source on a node of its own whose corners put breakpoints 0.5, 0.6 and 0.7 ns into every clock ramp.
+
+    The step restarts small at each one, where the clock tree's first cells switch.
+    """
+    points, level = ["0 0"], 0
+    ramp = FIRST_EDGE - EDGE / 2
+    while ramp <= stop:
+        for offset in BREAKPOINTS_AFTER_RAMP:
+            level ^= 1
+            points.append(f"{ramp + offset:.6e} {level * 1e-3:g}")
+        ramp += PERIOD / 2
+    return [wrap(["Vbreak", "breakpoints", "0", "PWL(", *points, ")"]), "Rbreak breakpoints 0 1meg"]
 
 # The co-simulated scan's step follows the clock's breakpoints and its ceiling, not the truncation error (trtol 1
 # and 7 gave the same points). The trapezoidal rule and a 5 ns ceiling saved 28% of its iterations at ss_cold and
@@ -228,7 +244,7 @@ def whole_circuit(header, netlist, timing, temperature, vdd, vref, trim, fold_tr
     flags = bus("flag", 6, plain=True)
     lines += [wrap(["Xkotis", "vref", "vdd", "0", "clk", "rst_n", "en", *bus("cal", 2, plain=True),
                     *bus("trim", 7, plain=True), *bus("fold_trim", 4, plain=True), *flags, "valid", "hot", "kotis"]),
-              *_whole_run(flags, stop, WHOLE_SOLVER)]
+              *edge_breakpoints(stop), *_whole_run(flags, stop, WHOLE_SOLVER)]
     return "\n".join(lines) + "\n", enable, stop
 
 

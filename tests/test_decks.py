@@ -28,6 +28,22 @@ def test_controller_comes_from_the_netlist():
     assert re.search(r"(?m)^Xkotis vref vdd 0 clk rst_n en cal1 cal0 ", deck)
 
 
+def test_breakpoints_sit_inside_every_clock_ramp():
+    text = " ".join(decks.edge_breakpoints(100e-9))
+    corners = [float(word) for word in re.search(r"PWL\(\s*(.*?)\s*\)", text.replace("\n+", " "))[1].split()[::2]]
+    # ramps start at 19.5, 50.75 and 82 ns; the next, at 113.25 ns, lies past the stop
+    expected = [0] + [ramp + offset for ramp in (19.5e-9, 50.75e-9, 82e-9) for offset in (0.5e-9, 0.6e-9, 0.7e-9)]
+    assert corners == pytest.approx(expected, abs=1e-15)
+    assert decks.FIRST_EDGE - decks.EDGE / 2 < corners[1] < decks.FIRST_EDGE + decks.EDGE / 2
+
+
+def test_power_deck_carries_the_breakpoints():
+    deck, _, stop = decks.whole_circuit(Path("h"), Path("c"), TIMING, 95, 1.2, 1.0, 64, 0)
+    assert re.search(r"(?m)^Vbreak breakpoints 0 PWL\(", deck) and ".option klu reltol=1e-3 trtol=1" in deck
+    last_ramp = float(re.findall(r"(\S+) \S+ \)", deck)[-1]) - decks.BREAKPOINTS_AFTER_RAMP[-1]
+    assert stop - decks.PERIOD / 2 < last_ramp <= stop
+
+
 def test_two_scans_run_one_scan_period_longer():
     _, enable, one = decks.whole_circuit(Path("h"), Path("c"), TIMING, 95, 1.2, 1.0, 64, 0)
     _, _, two = decks.whole_circuit(Path("h"), Path("c"), TIMING, 95, 1.2, 1.0, 64, 0, scans=2)

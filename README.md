@@ -7,12 +7,13 @@ one scan of under 3 us. One trim word, found at 95 C through the IP's own calibr
 within ±3 C of its threshold. The sensor core and the ladder run from a 1.0 V reference rail, and the comparator and
 the logic from the 1.08 to 1.32 V supply.
 
-This is the fourth cut: every block is in transistors, the sensor core is drawn and every sensor row reads its
+This is the fifth cut: every block is in transistors, the sensor core is drawn and every sensor row reads its
 extraction, and the controller goes through the kit's stock OpenROAD flow to a routed layout, whose netlist the
 whole-circuit benches run. A real-number SystemVerilog model of the monitor agrees with the transistors, and the
-controller has a self-checking bench around it. Every net between the analog blocks carries its wire load, the
-comparator cancels its kick and has one defined state while disabled, and the sign-off runs in less CPU time
-than the third cut's. The integrator's document is the [datasheet](doc/datasheet.rst). The three-segment version
+controller has a self-checking bench around it. Every net between the analog blocks carries its wire load, and
+the comparator cancels its kick and has one defined state while disabled. Every bench runs its own trim search
+and bisections and shares no results with another, a two-scan run judges continuous scanning, and the
+configurations sign off side by side. The integrator's document is the [datasheet](doc/datasheet.rst). The three-segment version
 for a 0.9 V rail is not built yet (`signoff/pending`).
 
 ```
