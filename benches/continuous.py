@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from kotis import cosim, decks, monitor, ngspice, rtl, trim  # noqa: E402
+from kotis import monitor, rtl, trim  # noqa: E402
 from kotis.waves import SimulationError  # noqa: E402
 
 GATES = ROOT / "build/flow/kotis_ctrl.v"
@@ -17,20 +17,11 @@ def main():
     folder = Path(trim.os.environ["SIGNOFF_DIR"]) / "continuous"
     replayer = trim.Replayer(folder, settings["vref"])
     table = rtl.tap_table(ROOT)
-    if not GATES.is_file():
-        raise SimulationError(f"{GATES} is missing: run make flow")
     started = time.monotonic()
 
     code, fold_code, saturated = trim.search(replayer, table, settings["vdd_nominal"])
-
-    header, netlist = ngspice.corner_files()
-    image = cosim.compile_image(GATES, MODULE, folder)
-    ports = cosim.ports(GATES.read_text(), MODULE)
-    deck, _, _ = decks.cosimulated_circuit(header, netlist, image, ports, table.timing, settings["temp"], settings["vdd"],
-                                           settings["vref"], code, fold_code & 15, scans=2,
-                                           probes=list(monitor.SCANS_PROBES.values()))
-    ngspice.check_defined([deck] + [(ROOT / level).read_text() for level in decks.LEVELS], netlist.read_text())
-    _, _, cpu = ngspice.run(deck, folder, "whole", minutes=40)
+    cpu = monitor.run_cosimulated(GATES, MODULE, folder, settings, table.timing, code, fold_code, scans=2,
+                                  probes=list(monitor.SCANS_PROBES.values()), minutes=40)
     scans = monitor.read_scans(folder, settings["vdd"], settings["temp"], table.timing)
 
     print(f"trim_code = {code}")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from kotis import cosim, decks, monitor, ngspice, rtl, trim  # noqa: E402
+from kotis import monitor, rtl, trim  # noqa: E402
 from kotis.waves import SimulationError  # noqa: E402
 
 GATES = ROOT / "build/flow/kotis_ctrl.v"
@@ -17,20 +17,11 @@ def main(waves=False):
     folder = Path(trim.os.environ["SIGNOFF_DIR"]) / ("scan_waves" if waves else "scan")
     replayer = trim.Replayer(folder, settings["vref"])
     table = rtl.tap_table(ROOT)
-    if not GATES.is_file():
-        raise SimulationError(f"{GATES} is missing: run make flow")
     started = time.monotonic()
 
     code, fold_code, saturated = trim.search(replayer, table, settings["vdd_nominal"])
-
-    header, netlist = ngspice.corner_files()
-    image = cosim.compile_image(GATES, MODULE, folder)
-    ports = cosim.ports(GATES.read_text(), MODULE)
-    deck, _, _ = decks.cosimulated_circuit(header, netlist, image, ports, table.timing, settings["temp"], settings["vdd"],
-                                           settings["vref"], code, fold_code & 15,
-                                           probes=list(monitor.PROBES.values()) if waves else ())
-    ngspice.check_defined([deck] + [(ROOT / level).read_text() for level in decks.LEVELS], netlist.read_text())
-    _, _, cpu = ngspice.run(deck, folder, "whole", minutes=25)
+    cpu = monitor.run_cosimulated(GATES, MODULE, folder, settings, table.timing, code, fold_code,
+                                  probes=list(monitor.PROBES.values()) if waves else ())
     scan = monitor.read(folder, settings["vdd"], settings["temp"])
     if waves and not (folder / "waves.txt").is_file():
         raise SimulationError("the run wrote no waves.txt")

@@ -10,7 +10,7 @@ a 1.0 V reference rail, and the comparator and the logic from the 1.08 to 1.32 V
 
 These are engineering notes for the integrator. Every figure names the run that made it and says whether it
 comes from the model, the schematic or the drawn sensor core's extraction. The circuits and the routed
-controller are those of commit c7f7855, whose clean-clone sign-off run (run F) holds every row of the tables
+controller are those of commit c3f21b5, whose clean-clone sign-off run (run F) holds every row of the tables
 below.
 
 Block diagram
@@ -132,8 +132,10 @@ Operating conditions
      - 16 MHz
      - The slot lengths below assume this period (62.5 ns).
    * - Supply current, both rails, enabled
-     - 28.95 uA at 27 C
-     - tt, routed controller in transistors. The specification's limit is 40 uA at typical.
+     - 28.93 uA at 27 C
+     - tt, routed controller in transistors. The specification's limit is 40 uA at typical. The bench reads
+       the current through the rails' decoupling and reads about 0.44 uA low; a scratch copy of its deck with a
+       0.1 ns step ceiling gave 29.39 uA.
 
 The current comes from the power bench in run F (schematic). With ``en`` low
 and vdd off, vref draws only leakage: 6.8 nA at tt, 1.1 nA at ss_cold and 162 nA at ff_hot. vref may come up
@@ -193,7 +195,8 @@ edge of the next scan's 90 C slot.
 
 From ``en`` at the pin to ``valid`` the scan takes 2.6586 us at tt and 95 C with the controller co-simulated
 (run F), and 2.6565 us at tt with the controller in transistors. The specification allows 3 us. Back-to-back
-scans skip the setup, so the flags refresh every 35 cycles (2.19 us) while ``en`` stays high.
+scans skip the setup, so the flags refresh every 35 cycles (2.19 us) while ``en`` stays high. Two such scans at
+ss_cold and -20 C (run F) loaded the flags 2.1875 us apart with ``valid`` high throughout and no flag wrong.
 
 .. figure:: kotis_scan.png
 
@@ -415,8 +418,16 @@ and 1.2 V and then held at the corner's supply.
    * - Flag errors and scan time, controller in transistors, at the corner's temperature (project row)
      - 0, at most 3 us
      - 0, 2.6565
-     - 0, 2.6569
+     - 0, 2.6570
      - 0, 2.6563
+     - schematic
+     - F
+   * - Second of two back-to-back scans at -20 C, flag errors and falls of valid, controller co-simulated
+       (project row)
+     - 0 and 0
+     -
+     - 0 and 0
+     -
      - schematic
      - F
    * - Offset sigma, preamp and StrongARM, 30 samples, mV
@@ -512,15 +523,17 @@ and 1.2 V and then held at the corner's supply.
      - F
 
 The settling rows run at -20 and 110 C at each corner, and the table gives the slower of the two. The offset
-and the mismatch rows run at tt only, as the specification asks. The second flag-error row runs at tt only.
+and the mismatch rows run at tt only, as the specification asks. The second flag-error row runs at tt only, and
+the back-to-back row at ss_cold and -20 C only, where the sensor settles slowest after the fold's release.
 
 Runs:
 
 - S: ``signoff sim signoff/kotis.toml sensor --corner tt,ss_cold,ff_hot``, the drawn core's extraction. The
   same figures are in run F.
-- F: the clean-clone sign-off run of ``.ci/run`` on commit c7f7855 (every bench at every corner, the scan bench
-  at four temperatures at each corner and five more at tt, the ladder bench at -20 and 110 C, offset and static
-  trip benches with 30 samples). The ladder bench holds the extracted sensor with the rest on the schematic.
+- F: the clean-clone sign-off run of ``.ci/run`` on commit c3f21b5 (every bench at every corner, the scan bench
+  at four temperatures at each corner and five more at tt, the ladder bench at -20 and 110 C, the continuous
+  bench at ss_cold and -20 C, offset and static trip benches with 30 samples). The ladder bench holds the
+  extracted sensor with the rest on the schematic.
 
 Controller
 ----------

@@ -1275,10 +1275,14 @@ Levers
         - search 37.2 to 37.4 s, bench 279 to 283 s
         - search 33.1 to 35.9 s, bench 257 to 269 s, every trip point, trim code and trim step the same to the
           printed digit
+      * - Power run at reltol 1e-3 and trtol 1 with breakpoints inside every clock ramp
+        - scratch copies of the power deck at each corner, side by side (power run at the clock edges, below)
+        - 1,184 to 1,312 s
+        - 1,024 to 1,180 s, the same flags, scan times within 0.01 ns and currents within 0.042 uA
       * - Configurations signed off side by side, the drawn core's at nice 10
         - the clean-clone run
-        - one after the other
-        - see the final run
+        - one after the other, 43.4 minutes (9a80993)
+        - the drawn core's configuration ends at 5.3 minutes, inside the main one's run of 30.4 (final run)
 
    - The aim is right at every corner: the first replay of each field reads cold at the code below the aim and
      hot at the aim, so no walk is needed, and the searches return 65 and 0 at tt, 92 and 0 at ss_cold and 35 and
@@ -1303,8 +1307,8 @@ Attempts on the search's 15 CPU s
 
    A single replay of all four slots would save one deck load and operating point (about 3 s), but it puts a
    fold change and a tap change inside the 5-cycle calibration slot, which a calibration scan never does (every
-   slot of a calibration scan compares the same tap), so it was not tried. The best figure is in
-   ``signoff/pending`` (``trim_search_cpu``).
+   slot of a calibration scan compares the same tap), so it was not tried. The best figure, 25.3 to 26.8 CPU s in
+   the trip bench of the final run below, stands in ``signoff/pending`` (``trim_search_cpu``).
 
 Continuous scanning
    The continuous bench runs two scans with en held high, the routed controller co-simulated, at ss_cold and
@@ -1316,3 +1320,194 @@ Continuous scanning
    flag is clear in both scans, so the flag row cannot tell a reloaded flag word from one left as it was. The
    logic bench's temperature sweeps, which judge the flags of scan after scan around the model, hold the reload.
    Every threshold reads cold at -20 C, so a wrong decision anywhere in the second scan would set a flag.
+
+Power run at the clock edges
+   The cause of the stops at looser step control was looked for once more (R6.2), on copies of the power bench's
+   decks at tt, cut to 400 ns, and on full runs at every corner (scratch runs, three at a time, single-threaded,
+   from the bench's own decks of d9030c1).
+
+   - The stop is a Newton solution that turns to NaN (``set ngdebug`` shows "node vref is nan" ten times at
+     145.146 ns with reltol 1e-3, under KLU and the sparse solver alike). ngspice then cuts the step by 8 about 11
+     times and stops with a time step too small. No retry recovers, because the kit's PSP and r3_cmc devices load
+     through OSDI, which starts each attempt from the last iterate (``prev_solve = CKTrhsOld``), and that is NaN.
+     The node named is only the first node that can hold NaN, and the singular-matrix warnings during the cascade
+     follow the NaN.
+   - Every stop falls 0.53 to 0.77 ns into a ramp of the bench's clock source (20.21, 82.63, 145.15, 176.36,
+     520.03 and 2,832.57 ns), when the bench's sg13g2_buf_2, the first buffers of the clock tree and the clock
+     gating latches switch together. At reltol 1e-3 the step grows to 40 to 180 ps in the quiet first half of the
+     ramp, and the next step crosses the whole cascade at once.
+   - No one cell is at fault. A 60-transistor copy (the clock source and its buffer, three buffers, a toggling
+     flip-flop and two gating latches) stops at reltol 1e-3 and runs at the header's 1e-4. The stop time is
+     chaotic: a ceiling of 1.9, 2.0 or 2.1 ns puts it at 2,177, 1,958 or 83 ns. A 5 ns clock ramp at the
+     source stopped earlier (51.65 ns), because the buffer remakes a sharp edge. rshunt, cshunt, chgtol 1e-15,
+     tighter vntol and abstol and reltol 5e-4 or 2e-3 all stopped. Backward Euler ran but was no cheaper.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting, full run
+        - tt
+        - ss_cold
+        - ff_hot
+      * - header's tolerances (gear, reltol 1e-4, 2 ns ceiling), reference
+        - 0, 2.65651 us, 28.950 uA, 1,262 s
+        - 0, 2.65695 us, 25.404 uA, 1,312 s
+        - 31, 2.65630 us, 39.490 uA, 1,184 s
+      * - trapezoidal rule
+        - stopped at 2,832.57 ns
+        -
+        -
+      * - reltol 1e-3, trtol 1
+        - 0, 2.65652 us, 28.919 uA, 1,108 s
+        - 0, 2.65696 us, 25.391 uA, 1,160 s
+        - stopped at 520.03 ns
+      * - reltol 1e-3, trtol 1, breakpoints 0.5, 0.6 and 0.7 ns into every clock ramp
+        - 0, 2.65652 us, 28.929 uA, 1,055 s
+        - 0, 2.65696 us, 25.398 uA, 1,180 s
+        - 31, 2.65630 us, 39.448 uA, 1,024 s
+
+   Each cell gives the flags, the scan time, the supply current and the CPU time, the reference decks rerun side by
+   side with the others. The last setting keeps every figure (the same flags, the scan time within 0.01 ns and the
+   current within 0.042 uA) and takes 10 to 16% less CPU time, so the power bench now uses it: ``.option
+   reltol=1e-3 trtol=1`` after the header and a 1 mV source on a node of its own whose corners put the
+   breakpoints into every ramp (``kotis.decks.edge_breakpoints``). The step then restarts small where the cascade
+   switches. The bench's own runs gave the same figures (``signoff sim signoff/kotis.toml power``, c3f21b5: 28.929,
+   25.398 and 39.448 uA, 1,024, 1,132 and 979 CPU s). The stop is a chance at each edge crossed with a long step,
+   so a netlist or clock change can bring it back; the bench then fails with a time step too small, never with a
+   figure.
+
+Supply current read through the rail's decoupling
+   The supply current is the mean current of the vref and vdd sources, which reach the IP through 2 ohm and 50 pF
+   and 1 ohm and 200 pF. A microvolt of error on vdd is a microampere through 1 ohm, and after each clock edge the
+   gear rule lets the step grow to 0.5 to 2 ns, ten times the rail's time constant, and leaves vdd up to about
+   20 uV above its source. The reference therefore reads about 0.44 uA low at tt: with a 0.1 ns ceiling a scratch
+   copy of the tt deck gave 29.390 uA (flags and scan time unchanged, 2,420 CPU s) and the trapezoidal rule 29.44 uA. Either is
+   far inside the 40 uA limit, so the bench keeps its step control, and the datasheet gives the fine-step figure
+   beside the bench's. A reading of the current at the IP's pins, behind the decoupling, would remove this error.
+
+Final run
+   The clean-clone run of ``.ci/run`` on commit c3f21b5, with ``../shared`` beside it and an empty HOME, alone on
+   the machine, printed SIGNOFF PASS for ``signoff/kotis.toml`` (33 of 33 items, 3 of 3 faults) and
+   ``signoff/kotis_sensor.toml``, with the lock compared, in 33.3 minutes on 8 cores and 135.7 CPU minutes (8,078 s
+   user and 63 s system, ``/usr/bin/time``). ``make check`` gave 132.0 CPU minutes and 30.4 minutes to
+   ``signoff/kotis.toml`` and 0.8 CPU minutes and 2.3 minutes to ``signoff/kotis_sensor.toml`` (the times of each
+   configuration's shell children). The bench figures come from the CPU seconds that the command benches print.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU minutes, baseline (9a80993, loaded)
+        - CPU minutes, fifth cut (c3f21b5)
+        - Each run, fifth cut
+      * - power, controller in transistors
+        - 3
+        - 73.5, and 1.9 of trim search
+        - 56.3, and 1.4 of trim search
+        - 1,065 to 1,237 s, and 22 to 33 s of search
+      * - scan, controller co-simulated
+        - 17
+        - 39.3, and 11.4 of trim search
+        - 34.0, and 7.4 of trim search
+        - 98 to 143 s, and 23 to 31 s of search
+      * - trip
+        - 3
+        - 12.2
+        - 10.1, of which 1.3 in the trim searches
+        - 198 to 204 s, 45 ngspice runs; search 25.3 to 26.8 s in 3 runs
+      * - continuous, two scans at ss_cold and -20 C
+        - 1
+        - 
+        - 3.4
+        - 182 s, and 23 s of search
+      * - ladder
+        - 6
+        - 4.9
+        - 4.9
+        - 48 to 51 s
+      * - model
+        - 1
+        - 3.2
+        - 2.9
+        - 172 s, 30 ngspice runs
+      * - the rest: build, tests, decks, logic and flow benches, faults, the drawn core's configuration
+        -
+        - 15.3
+        - 15.3
+        -
+      * - total
+        -
+        - 161.7
+        - 135.7
+        -
+
+   Timeline (ngspice processes sampled every 10 s): the build and the 292 unit tests end at 3.0 minutes, when
+   both configurations start. The drawn core's configuration ends at 5.3 minutes, before the first power run
+   starts, so at nice 10 it slowed none of the long runs. The trip benches run from 3.0 to 6.4 minutes and the
+   scans from 3.0 to 10.9. The power run at tt runs from 6.6 to 24.5 minutes, those at ss_cold and ff_hot from
+   12.1 to 33.0 and 30.4. The offset, ladder, model, static trip and comparator benches run between 9.3 and 12.8
+   minutes and the continuous bench from 12.9 to 16.1. The faults end the run at 33.3 minutes. The mean number
+   of busy simulations in each five minutes was 3.3, 7.6, 6.0, 3.2, 2.8, 2.0 and 0.8, so after 16 minutes only the
+   three power runs are left, and five cores stand idle for ``kotis09``.
+
+   .. list-table:: Against the budget
+      :header-rows: 1
+
+      * - Target
+        - Fifth cut
+        - Status
+      * - ``signoff/kotis.toml`` in at most 135 CPU minutes with nothing shared
+        - 132.0
+        - met
+      * - both versions in at most 240 CPU minutes and 40 minutes on 8 cores
+        - 135.7 and 33.3 for the whole ``.ci/run`` with ``kotis`` alone
+        - leaves 104 CPU minutes for ``kotis09``; read again when it is built
+      * - the whole ``.ci/run`` in the 30 minutes on 8 cores that the specification aims at
+        - 33.3
+        - missed, set by the power run at ss_cold (``signoff/pending``)
+      * - a trim search in at most 15 CPU s
+        - 25.3 to 26.8 s in the trip bench, 22 to 33 s in the others
+        - missed after three attempts (``signoff/pending``)
+      * - no simulation over 10 CPU minutes but the whole-circuit runs with the controller in transistors
+        - every other simulation at most 182 s (the continuous run)
+        - met
+
+   Three attempts bear on the wall time in this cut: the cheaper searches, which start the power runs earlier
+   (tt at 6.6 minutes against 8.1, ss_cold and ff_hot at 12.1 against 17.0), the configurations side by side,
+   and the power run's step control (10 to 16% less). Together they took the run from 43.4 to 33.3 minutes. The
+   power run at ss_cold, 20.5 CPU minutes from 12.1 minutes on, sets the end. A run at 2 cores would take about
+   68 minutes for ``kotis`` alone and was not tried.
+
+Figures before and after
+   Every row's figure in the 9a80993 run (before) and the c3f21b5 run (after), over every corner and temperature
+   that the row holds, from ``spec/values.csv`` of the two runs, is the same to the printed digit except these.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Before
+        - After
+        - Unit
+      * - ``supply_current`` (tt)
+        - 28.95
+        - 28.929
+        - uA
+      * - ``power_scan_time`` (ss_cold)
+        - 2.6569
+        - 2.657
+        - us
+      * - ``continuous_function`` (ss_cold, -20 C)
+        -
+        - 0
+        -
+      * - ``continuous_valid`` (ss_cold, -20 C)
+        -
+        - 0
+        -
+
+   The two power figures moved with the power run's step control (2.65695 to 2.65696 us, and 0.021 uA, about a
+   twentieth of the 0.44 uA by which both settings read low). The trim codes (65 and 0, 92 and 0, 35 and 1) and
+   every trip point, settling time and gain are unchanged, so the new search and the 20 ns replay ceiling moved no
+   decision.

@@ -2,9 +2,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import decks, edges, flags
+from . import cosim, decks, edges, flags, ngspice
 from .design import LOGIC_HIGH
-from .waves import read_wrdata
+from .waves import SimulationError, read_wrdata
 
 FLAGS = [f"flag{bit}" for bit in reversed(range(6))]  # as written: flag[5] first
 COLUMNS = ["en", "valid", "iref", "ivdd", *FLAGS]
@@ -102,3 +102,21 @@ def read_scans(folder, vdd, temperature, timing):
 def flag_word(values):
     """The flags as one number, flag[0] the lowest bit."""
     return sum(value << bit for bit, value in enumerate(values))
+
+
+def run_cosimulated(gates, module, folder, settings, timing, trim, fold_trim, scans=1, probes=(), minutes=25):
+    """The whole circuit with the routed controller co-simulated, run in folder; returns its CPU seconds.
+
+    gates is the controller's routed Verilog netlist and module its top. The corner comes from settings
+    (kotis.trim.corner) and the netlist from the sign-off command's environment.
+    """
+    if not gates.is_file():
+        raise SimulationError(f"{gates} is missing: run make flow")
+    header, netlist = ngspice.corner_files()
+    image = cosim.compile_image(gates, module, folder)
+    ports = cosim.ports(gates.read_text(), module)
+    deck, _, _ = decks.cosimulated_circuit(header, netlist, image, ports, timing, settings["temp"], settings["vdd"],
+                                           settings["vref"], trim, fold_trim & 15, scans=scans, probes=probes)
+    ngspice.check_defined([deck] + [(decks.ROOT / level).read_text() for level in decks.LEVELS], netlist.read_text())
+    _, _, cpu = ngspice.run(deck, folder, "whole", minutes=minutes)
+    return cpu

@@ -37,8 +37,8 @@ for a 0.9 V rail is not built yet (`signoff/pending`).
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit c7f7855 on 2026-12-25 (SIGNOFF PASS
-for both `signoff/kotis.toml` and `signoff/kotis_sensor.toml`, only `three_segment` pending). The corners are tt
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit c3f21b5 on 2026-12-25 (SIGNOFF PASS
+for both `signoff/kotis.toml` and `signoff/kotis_sensor.toml`, signed off side by side). The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 110 C, bcs passives). "Extracted" rows
 simulate the drawn sensor core's extraction with nothing else in the bench; "schematic" rows hold undrawn blocks
 too (the ladder, the comparator and the controller are schematic or kit cells).
@@ -55,20 +55,21 @@ too (the ladder, the comparator and the controller are schematic or kit cells).
 | Scan time, en to valid, routed controller co-simulated | at most 3 us | 2.6586 us | 2.6587 us (ss_cold) | schematic |
 | Flag errors, -20, 75, 95 and 110 C, every corner | 0 | 0 | 0 | schematic |
 | Flag errors, 55, 65, 85, 105 and 114 C, tt | 0 | 0 | | schematic |
-| Supply current, both rails, routed controller in transistors | at most 40 uA at tt | 28.95 uA at 27 C | | schematic |
+| Supply current, both rails, routed controller in transistors | at most 40 uA at tt | 28.93 uA at 27 C (29.39 uA in a scratch copy with a 0.1 ns step ceiling) | | schematic |
 | Offset sigma, preamp and StrongARM, 30 samples | at most 3 mV | 1.87 mV | | schematic |
 | Model agreement, six trip points at the transistors' trim codes | at most 0.5 C | 0.045 C | | model against schematic |
 | Logic bench and reset test, failed checks | 0 | 0 (about 554,000 checks) | | RTL and routed netlist |
 | Setup and hold slack, routed controller, slow and fast Liberty with 5% derate | at least 0 | 3.18 and 0.116 ns | | routed layout |
 | Route violations | 0 | 0 | | routed layout |
-| Sign-off cost of the whole `.ci/run` (no limit of the specification) | 30 minutes aimed at | 38.9 minutes on 8 cores, 146.8 CPU minutes | | this run |
+| Sign-off cost of the whole `.ci/run` (no limit of the specification) | 30 minutes aimed at | 33.3 minutes on 8 cores, 135.7 CPU minutes (132.0 for `signoff/kotis.toml`) | | this run |
 
 Project rows, each met at every corner. The settling rows run at -20 and 110 C at each corner, and the typical
 figure is the worse of the two at tt.
 
 | Row | Limit | Typical (tt) | Worst over the corners | From |
 |---|---|---|---|---|
-| Flag errors and scan time, routed controller in transistors | 0, at most 3 us | 0, 2.6565 us | 0, 2.6569 us (ss_cold) | schematic |
+| Flag errors and scan time, routed controller in transistors | 0, at most 3 us | 0, 2.6565 us | 0, 2.6570 us (ss_cold) | schematic |
+| Second of two back-to-back scans, flag errors and falls of valid, controller co-simulated | 0 and 0 | | 0 and 0 (ss_cold, -20 C only) | schematic |
 | Largest trip error, sensor and ladder mismatch, 30 samples trimmed again | at most 3 C | 0.61 C (tt only) | | schematic |
 | vtap settling, 40 mV step, plain slot | at most 187 ns | 103 ns | 124 ns (ss_cold, 110 C) | schematic |
 | vtap settling, 70 mV step, fold slot | at most 281 ns | 149 ns | 190 ns (ss_cold, 110 C) | schematic |
@@ -81,9 +82,11 @@ figure is the worse of the two at tt.
 | Floating vdd with vref up and vdd off | at most 100 mV | 2.95 mV | 4.99 mV (ff_hot) | schematic |
 | Fold step at 95 C, within the range that fold_trim absorbs | 88 to 114 mV | 99.2 mV | 99.05 mV (ff_hot) | extracted |
 
-The sign-off missed the fourth cut's own cost targets (90 CPU minutes for `signoff/kotis.toml`, 20 minutes on 8
-cores, no simulation over 10 CPU minutes): each power run takes 23 to 25 CPU minutes with the controller in
-transistors, and the three attempts on it are in `doc/design_notes.rst`. The trim codes found at 95 C and 1.2 V
+The whole `.ci/run` took 33.3 minutes on 8 cores against the 30 that the specification aims at, and a trim search
+takes about 26 CPU s against the 15 of the sign-off budget; both stand in `signoff/pending` with their attempts in
+`doc/design_notes.rst`. `signoff/kotis.toml` met its budget of 135 CPU minutes with nothing shared between benches.
+The supply current is read through the rails' decoupling, and the power run's step control leaves it about
+0.44 uA low at tt (29.39 uA in a scratch copy of the tt deck with a 0.1 ns ceiling, design notes). The trim codes found at 95 C and 1.2 V
 are 65 and 0 at tt, 92 and 0 at ss_cold, and 35 and 1 at ff_hot. The crossings that CI does not run
 (`make crossings`) and the power-up leakage are recorded in `doc/design_notes.rst`.
 
