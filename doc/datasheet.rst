@@ -10,7 +10,7 @@ a 1.0 V reference rail, and the comparator and the logic from the 1.08 to 1.32 V
 
 These are engineering notes for the integrator. Every figure names the run that made it and says whether it
 comes from the model, the schematic or the drawn sensor core's extraction. The circuits and the routed
-controller are those of commit c3f21b5, whose clean-clone sign-off run (run F) holds every row of the tables
+controller are those of commit 20bd05b, whose clean-clone sign-off run (run F) holds every row of the tables
 below.
 
 Block diagram
@@ -530,7 +530,7 @@ Runs:
 
 - S: ``signoff sim signoff/kotis.toml sensor --corner tt,ss_cold,ff_hot``, the drawn core's extraction. The
   same figures are in run F.
-- F: the clean-clone sign-off run of ``.ci/run`` on commit c3f21b5 (every bench at every corner, the scan bench
+- F: the clean-clone sign-off run of ``.ci/run`` on commit 20bd05b (every bench at every corner, the scan bench
   at four temperatures at each corner and five more at tt, the ladder bench at -20 and 110 C, the continuous
   bench at ss_cold and -20 C, offset and static trip benches with 30 samples). The ladder bench holds the
   extracted sensor with the rest on the schematic.

@@ -1282,7 +1282,7 @@ Levers
       * - Configurations signed off side by side, the drawn core's at nice 10
         - the clean-clone run
         - one after the other, 43.4 minutes (9a80993)
-        - the drawn core's configuration ends at 5.3 minutes, inside the main one's run of 30.4 (final run)
+        - the drawn core's configuration ends at 6.0 minutes, inside the main one's run of 31.3 (final run)
 
    - The aim is right at every corner: the first replay of each field reads cold at the code below the aim and
      hot at the aim, so no walk is needed, and the searches return 65 and 0 at tt, 92 and 0 at ss_cold and 35 and
@@ -1308,7 +1308,7 @@ Attempts on the search's 15 CPU s
    A single replay of all four slots would save one deck load and operating point (about 3 s), but it puts a
    fold change and a tap change inside the 5-cycle calibration slot, which a calibration scan never does (every
    slot of a calibration scan compares the same tap), so it was not tried. The best figure, 25.3 to 26.8 CPU s in
-   the trip bench of the final run below, stands in ``signoff/pending`` (``trim_search_cpu``).
+   the trip bench of the c3f21b5 run below, stands in ``signoff/pending`` (``trim_search_cpu``).
 
 Continuous scanning
    The continuous bench runs two scans with en held high, the routed controller co-simulated, at ss_cold and
@@ -1386,12 +1386,17 @@ Supply current read through the rail's decoupling
    beside the bench's. A reading of the current at the IP's pins, behind the decoupling, would remove this error.
 
 Final run
-   The clean-clone run of ``.ci/run`` on commit c3f21b5, with ``../shared`` beside it and an empty HOME, alone on
+   The clean-clone run of ``.ci/run`` on commit 20bd05b, with ``../shared`` beside it and an empty HOME, alone on
    the machine, printed SIGNOFF PASS for ``signoff/kotis.toml`` (33 of 33 items, 3 of 3 faults) and
-   ``signoff/kotis_sensor.toml``, with the lock compared, in 33.3 minutes on 8 cores and 135.7 CPU minutes (8,078 s
-   user and 63 s system, ``/usr/bin/time``). ``make check`` gave 132.0 CPU minutes and 30.4 minutes to
-   ``signoff/kotis.toml`` and 0.8 CPU minutes and 2.3 minutes to ``signoff/kotis_sensor.toml`` (the times of each
+   ``signoff/kotis_sensor.toml``, with the lock compared, in 34.4 minutes on 8 cores and 143.3 CPU minutes (8,525 s
+   user and 70 s system, ``/usr/bin/time``). ``make check`` gave 139.3 CPU minutes and 31.3 minutes to
+   ``signoff/kotis.toml`` and 0.8 CPU minutes and 2.8 minutes to ``signoff/kotis_sensor.toml`` (the times of each
    configuration's shell children). The bench figures come from the CPU seconds that the command benches print.
+
+   The clean-clone run just before it, on c3f21b5, ran the same decks (20bd05b only moved the co-simulated run's
+   set-up from the two benches into ``kotis.monitor``) and printed every row's figure to the same digit, in 33.3
+   minutes and 135.7 CPU minutes, 132.0 for ``signoff/kotis.toml``. The same simulation took from 5% less to 27%
+   more CPU time in the later run, so figures of one run carry that spread.
 
    .. list-table::
       :header-rows: 1
@@ -1399,56 +1404,56 @@ Final run
       * - Bench
         - Runs
         - CPU minutes, baseline (9a80993, loaded)
-        - CPU minutes, fifth cut (c3f21b5)
+        - CPU minutes, fifth cut (20bd05b)
         - Each run, fifth cut
       * - power, controller in transistors
         - 3
         - 73.5, and 1.9 of trim search
-        - 56.3, and 1.4 of trim search
-        - 1,065 to 1,237 s, and 22 to 33 s of search
+        - 58.2, and 1.4 of trim search
+        - 1,094 to 1,254 s, and 26 to 31 s of search
       * - scan, controller co-simulated
         - 17
         - 39.3, and 11.4 of trim search
-        - 34.0, and 7.4 of trim search
-        - 98 to 143 s, and 23 to 31 s of search
+        - 36.4, and 7.8 of trim search
+        - 111 to 150 s, and 25 to 32 s of search
       * - trip
         - 3
         - 12.2
-        - 10.1, of which 1.3 in the trim searches
-        - 198 to 204 s, 45 ngspice runs; search 25.3 to 26.8 s in 3 runs
+        - 11.3, of which 1.5 in the trim searches
+        - 223 to 230 s, 45 ngspice runs; search 29.6 to 31.2 s in 3 runs
       * - continuous, two scans at ss_cold and -20 C
         - 1
         - 
-        - 3.4
-        - 182 s, and 23 s of search
+        - 4.1
+        - 213 s, and 32 s of search
       * - ladder
         - 6
         - 4.9
-        - 4.9
-        - 48 to 51 s
+        - 4.8
+        - 44 to 52 s
       * - model
         - 1
         - 3.2
-        - 2.9
-        - 172 s, 30 ngspice runs
+        - 3.0
+        - 180 s, 30 ngspice runs
       * - the rest: build, tests, decks, logic and flow benches, faults, the drawn core's configuration
         -
         - 15.3
-        - 15.3
+        - 16.3
         -
       * - total
         -
         - 161.7
-        - 135.7
+        - 143.3
         -
 
-   Timeline (ngspice processes sampled every 10 s): the build and the 292 unit tests end at 3.0 minutes, when
-   both configurations start. The drawn core's configuration ends at 5.3 minutes, before the first power run
-   starts, so at nice 10 it slowed none of the long runs. The trip benches run from 3.0 to 6.4 minutes and the
-   scans from 3.0 to 10.9. The power run at tt runs from 6.6 to 24.5 minutes, those at ss_cold and ff_hot from
-   12.1 to 33.0 and 30.4. The offset, ladder, model, static trip and comparator benches run between 9.3 and 12.8
-   minutes and the continuous bench from 12.9 to 16.1. The faults end the run at 33.3 minutes. The mean number
-   of busy simulations in each five minutes was 3.3, 7.6, 6.0, 3.2, 2.8, 2.0 and 0.8, so after 16 minutes only the
+   Timeline (ngspice processes sampled every 10 s): the build and the 292 unit tests end at 3.2 minutes, when
+   both configurations start. The drawn core's configuration ends at 6.0 minutes, before the first power run
+   starts, so at nice 10 it slowed none of the long runs. The trip benches run from 3.2 to 7.0 minutes and the
+   scans from 3.2 to 11.4. The power run at tt runs from 7.3 to 26.7 minutes, those at ss_cold and ff_hot from
+   12.9 to 34.1 and 31.4. The offset, ladder, model, static trip and comparator benches run between 9.8 and 13.6
+   minutes and the continuous bench from 13.8 to 17.6. The faults end the run at 34.4 minutes. The mean number
+   of busy simulations in each five minutes was 2.9, 7.6, 6.6, 3.5, 2.9, 2.4 and 1.2, so after 18 minutes only the
    three power runs are left, and five cores stand idle for ``kotis09``.
 
    .. list-table:: Against the budget
@@ -1458,29 +1463,30 @@ Final run
         - Fifth cut
         - Status
       * - ``signoff/kotis.toml`` in at most 135 CPU minutes with nothing shared
-        - 132.0
-        - met
+        - 139.3 (132.0 in the c3f21b5 run)
+        - missed in the final run (``signoff/pending``)
       * - both versions in at most 240 CPU minutes and 40 minutes on 8 cores
-        - 135.7 and 33.3 for the whole ``.ci/run`` with ``kotis`` alone
-        - leaves 104 CPU minutes for ``kotis09``; read again when it is built
+        - 143.3 and 34.4 for the whole ``.ci/run`` with ``kotis`` alone
+        - leaves 97 CPU minutes for ``kotis09``, against its 100; read again when it is built
       * - the whole ``.ci/run`` in the 30 minutes on 8 cores that the specification aims at
-        - 33.3
+        - 34.4 (33.3 in the c3f21b5 run)
         - missed, set by the power run at ss_cold (``signoff/pending``)
       * - a trim search in at most 15 CPU s
-        - 25.3 to 26.8 s in the trip bench, 22 to 33 s in the others
+        - 29.6 to 31.2 s in the trip bench (25.3 to 26.8 s in the c3f21b5 run), 25 to 32 s in the others
         - missed after three attempts (``signoff/pending``)
       * - no simulation over 10 CPU minutes but the whole-circuit runs with the controller in transistors
-        - every other simulation at most 182 s (the continuous run)
+        - every other simulation at most 213 s (the continuous run)
         - met
 
-   Three attempts bear on the wall time in this cut: the cheaper searches, which start the power runs earlier
-   (tt at 6.6 minutes against 8.1, ss_cold and ff_hot at 12.1 against 17.0), the configurations side by side,
-   and the power run's step control (10 to 16% less). Together they took the run from 43.4 to 33.3 minutes. The
-   power run at ss_cold, 20.5 CPU minutes from 12.1 minutes on, sets the end. A run at 2 cores would take about
-   68 minutes for ``kotis`` alone and was not tried.
+   Three attempts bear on the CPU time and the wall time in this cut: the cheaper searches, which also start the
+   power runs earlier (tt at 7.3 minutes against 8.1, ss_cold and ff_hot at 12.9 against 17.0), the power run's
+   step control (10 to 16% less), and the configurations side by side. Together they took the run from 161.7 to
+   143.3 CPU minutes and from 43.4 to 34.4 minutes, against a baseline that shared the machine with the power
+   study. The power runs are 59.6 of the 139.3 CPU minutes of ``signoff/kotis.toml``, and the one at ss_cold, 20.8
+   CPU minutes from 12.9 minutes on, sets the end. A run on 2 cores would take about 72 minutes and was not tried.
 
 Figures before and after
-   Every row's figure in the 9a80993 run (before) and the c3f21b5 run (after), over every corner and temperature
+   Every row's figure in the 9a80993 run (before) and the 20bd05b run (after), over every corner and temperature
    that the row holds, from ``spec/values.csv`` of the two runs, is the same to the printed digit except these.
 
    .. list-table::

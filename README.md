@@ -37,7 +37,7 @@ for a 0.9 V rail is not built yet (`signoff/pending`).
 
 ## Results
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit c3f21b5 on 2026-12-25 (SIGNOFF PASS
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit 20bd05b on 2026-12-25 (SIGNOFF PASS
 for both `signoff/kotis.toml` and `signoff/kotis_sensor.toml`, signed off side by side). The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 110 C, bcs passives). "Extracted" rows
 simulate the drawn sensor core's extraction with nothing else in the bench; "schematic" rows hold undrawn blocks
@@ -61,7 +61,7 @@ too (the ladder, the comparator and the controller are schematic or kit cells).
 | Logic bench and reset test, failed checks | 0 | 0 (about 554,000 checks) | | RTL and routed netlist |
 | Setup and hold slack, routed controller, slow and fast Liberty with 5% derate | at least 0 | 3.18 and 0.116 ns | | routed layout |
 | Route violations | 0 | 0 | | routed layout |
-| Sign-off cost of the whole `.ci/run` (no limit of the specification) | 30 minutes aimed at | 33.3 minutes on 8 cores, 135.7 CPU minutes (132.0 for `signoff/kotis.toml`) | | this run |
+| Sign-off cost of the whole `.ci/run` (no limit of the specification) | 30 minutes aimed at | 34.4 minutes on 8 cores, 143.3 CPU minutes (139.3 for `signoff/kotis.toml`) | | this run |
 
 Project rows, each met at every corner. The settling rows run at -20 and 110 C at each corner, and the typical
 figure is the worse of the two at tt.
@@ -82,9 +82,10 @@ figure is the worse of the two at tt.
 | Floating vdd with vref up and vdd off | at most 100 mV | 2.95 mV | 4.99 mV (ff_hot) | schematic |
 | Fold step at 95 C, within the range that fold_trim absorbs | 88 to 114 mV | 99.2 mV | 99.05 mV (ff_hot) | extracted |
 
-The whole `.ci/run` took 33.3 minutes on 8 cores against the 30 that the specification aims at, and a trim search
-takes about 26 CPU s against the 15 of the sign-off budget; both stand in `signoff/pending` with their attempts in
-`doc/design_notes.rst`. `signoff/kotis.toml` met its budget of 135 CPU minutes with nothing shared between benches.
+The whole `.ci/run` took 34.4 minutes on 8 cores against the 30 that the specification aims at,
+`signoff/kotis.toml` 139.3 CPU minutes against the 135 of the budget with nothing shared between benches (132.0 in
+the run of c3f21b5, with the same decks), and a trim search about 30 CPU s against 15. All three stand in
+`signoff/pending`, with their attempts in `doc/design_notes.rst`.
 The supply current is read through the rails' decoupling, and the power run's step control leaves it about
 0.44 uA low at tt (29.39 uA in a scratch copy of the tt deck with a 0.1 ns ceiling, design notes). The trim codes found at 95 C and 1.2 V
 are 65 and 0 at tt, 92 and 0 at ss_cold, and 35 and 1 at ff_hot. The crossings that CI does not run
