@@ -1398,6 +1398,13 @@ Final run
    minutes and 135.7 CPU minutes, 132.0 for ``signoff/kotis.toml``. The same simulation took from 5% less to 27%
    more CPU time in the later run, so figures of one run carry that spread.
 
+   A last clean-clone run on 33539b0 (20bd05b with documents only), ``../shared`` copied beside it and an empty
+   HOME, printed SIGNOFF PASS for both configurations with every row's figure the same as in the 20bd05b run, in
+   34.9 minutes on 8 cores and 152.1 CPU minutes (9,047 s user and 77 s system), 147.6 for
+   ``signoff/kotis.toml`` and 0.9 for ``signoff/kotis_sensor.toml``. The budget table below is read on the 20bd05b
+   run; on this one ``signoff/kotis.toml`` is 12.6 CPU minutes over the 135, and the whole run leaves 88 CPU
+   minutes for ``kotis09``.
+
    .. list-table::
       :header-rows: 1
 
